@@ -1,0 +1,42 @@
+# ============================================================================
+# Makefile    critail build, main job and tests
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+CONFIG   := signoff/critail.toml
+
+CELLS := critail_bitcell critail_predec critail_rowdrv critail_sense \
+         critail_wdrv critail_holdbias critail_ctrl
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists macro test signoff trim-codes clean
+all: netlists
+
+# ---------------------------------------------------------------- netlists
+# xschem exits 0 without a netlist when HOME has no .xschem, so the build
+# gives it a home of its own and checks the result.
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/xschem-home/.xschem
+	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath build/cells) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- main job
+macro: netlists
+	signoff sim $(CONFIG) macro --corner tt
+
+# ---------------------------------------------------------------- tests
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,188 @@
+# ============================================================================
+# test_measure.py    tests of the benches' measurement code
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import holdop, readback, snm, spice, trim, trimcodes  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ---------------------------------------------------------------- read-back
+def test_checkerboard_alternates_by_row_and_column():
+    assert readback.checkerboard(0) == 0xAAAA
+    assert readback.checkerboard(1) == 0x5555
+    assert readback.checkerboard(0, inverse=True) == 0x5555
+
+
+def test_word_errors_counts_each_wrong_bit():
+    volts = [1.8 if (0x00F0 >> bit) & 1 else 0.0 for bit in range(16)]
+    assert readback.word_errors(0x00F0, volts, 1.8) == 0
+    # two bits read inverted: a swapped polarity would give 16
+    volts[0], volts[4] = 1.8, 0.0
+    assert readback.word_errors(0x00F0, volts, 1.8) == 2
+    assert readback.word_errors(0xFF0F, volts, 1.8) == 14
+
+
+def test_undecided_level_is_an_error():
+    volts = [0.0] * 16
+    volts[3] = 0.9
+    assert readback.word_errors(0, volts, 1.8) == 1
+    assert readback.word_errors(1 << 3, volts, 1.8) == 1
+
+
+def test_count_errors_refuses_missing_reads():
+    with pytest.raises(ValueError):
+        readback.count_errors({0: 0, 1: 0}, {0: [0.0] * 16}, 1.8)
+    with pytest.raises(ValueError):
+        readback.word_errors(0, [0.0] * 15, 1.8)
+
+
+def test_stored_word_reads_qb():
+    q = [1.8, 0.2] + [1.8] * 14
+    qb = [0.2, 1.8] + [0.2] * 14
+    assert readback.stored_word(q, qb) == 0b10
+
+
+# ---------------------------------------------------------------- trim rule
+def sweep(lowest):
+    return {code: code >= lowest for code in range(16)}
+
+
+def test_trim_keeps_lowest_plus_two():
+    assert trim.trimmed_code(sweep(4)) == 6
+    assert trim.trimmed_code(sweep(0)) == 2
+
+
+def test_trim_caps_at_fifteen_and_fails_without_retention():
+    assert trim.trimmed_code(sweep(14)) == 15
+    assert trim.trimmed_code(sweep(16)) is None
+
+
+def test_trim_stops_at_first_failure_from_the_top():
+    retains = sweep(3)
+    retains[8] = False
+    assert trim.lowest_retaining(retains) == 9
+
+
+def test_trim_refuses_a_partial_sweep():
+    retains = sweep(3)
+    del retains[7]
+    with pytest.raises(ValueError):
+        trim.lowest_retaining(retains)
+
+
+# ---------------------------------------------------------------- SNM
+def test_state_snm_is_last_step_before_flip():
+    noise = [0.0, 0.05, 0.1, 0.15, 0.2]
+    high = [1.7, 1.6, 1.4, 0.3, 0.2]
+    low = [0.1, 0.2, 0.4, 1.5, 1.6]
+    assert snm.state_snm(noise, high, low) == pytest.approx(0.1)
+    assert snm.flipped(noise, high, low)
+
+
+def test_state_snm_swapped_nodes_give_zero():
+    noise = [0.0, 0.05, 0.1]
+    assert snm.state_snm(noise, [0.1, 0.1, 0.1], [1.7, 1.7, 1.7]) == 0.0
+
+
+def test_cell_snm_takes_the_worse_state_in_either_order():
+    good = ([0.0, 0.1, 0.2, 0.3], [1.7, 1.6, 1.5, 0.1], [0.1, 0.2, 0.3, 1.7])
+    poor = ([0.0, 0.1, 0.2, 0.3], [1.7, 0.1, 0.1, 0.1], [0.1, 1.7, 1.7, 1.7])
+    assert snm.cell_snm(good, poor) == pytest.approx(0.0)
+    assert snm.cell_snm(poor, good) == pytest.approx(0.0)
+    assert snm.cell_snm(good, good) == pytest.approx(0.2)
+
+
+def test_state_snm_refuses_bad_sweeps():
+    with pytest.raises(ValueError):
+        snm.state_snm([], [], [])
+    with pytest.raises(ValueError):
+        snm.state_snm([0.0, 0.1], [1.0], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        snm.state_snm([0.1, 0.0], [1.0, 1.0], [0.0, 0.0])
+
+
+def test_butterfly_reads_a_wrdata_file():
+    import butterfly
+    noise, q, qb = butterfly.read_sweep(CASES / "sweep_ok.txt")
+    assert snm.state_snm(noise, q, qb) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        butterfly.read_sweep(CASES / "trim_codes_garbled.csv")
+
+
+# ---------------------------------------------------------------- ngspice output
+def test_read_values_takes_name_equals_number():
+    text = "access_ns = 1.25e+00\n@m.x1.msky130_fd_pr__nfet_01v8[id] = -2e-12\nnoise here\n"
+    values = spice.read_values(text)
+    assert values["access_ns"] == pytest.approx(1.25)
+    assert values["@m.x1.msky130_fd_pr__nfet_01v8[id]"] == pytest.approx(-2e-12)
+
+
+def test_read_values_refuses_nan():
+    with pytest.raises(spice.SimulationError):
+        spice.read_values("vg = nan\n")
+
+
+def test_require_names_the_missing_value():
+    with pytest.raises(spice.SimulationError, match="b_missing"):
+        spice.require({"a": 1.0}, ["a", "b_missing"])
+
+
+def test_check_log_fails_on_errors_and_transient_op():
+    spice.check_log("Warning: gmin stepping failed\nNote: Starting source stepping\n")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Error: no such vector v(x)\n")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Note: Transient op started\n")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("doAnalyses: TRAN:  Timestep too small\n")
+
+
+# ---------------------------------------------------------------- hold operating point
+def test_junction_volts_sums_both_junctions_of_every_block():
+    text = (CASES / "show_two_blocks.txt").read_text()
+    # |vbs| + |vbs - vds|: 0.5 + 1.5, 0 + 1.8, 0.2 + 0.5, 0.1 + 0.5
+    assert holdop.junction_volts(text) == pytest.approx(5.1)
+    assert holdop.read_floor(text, 1e-17) == pytest.approx(5.1e-17)
+
+
+def test_junction_volts_refuses_ragged_or_empty_tables():
+    with pytest.raises(ValueError):
+        holdop.junction_volts((CASES / "show_ragged.txt").read_text())
+    with pytest.raises(ValueError):
+        holdop.junction_volts("no table here\n")
+
+
+def test_off_shares_split_pfets_from_nfets():
+    devices = [("m.a.msky130_fd_pr__pfet_01v8_hvt", "p"), ("m.b.msky130_fd_pr__nfet_01v8", "n"),
+               ("m.c.msky130_fd_pr__nfet_01v8", "n")]
+    values = {"@m.a.msky130_fd_pr__pfet_01v8_hvt[id]": -3e-12,
+              "@m.a.msky130_fd_pr__pfet_01v8_hvt[vgs]": 0.0,
+              "@m.b.msky130_fd_pr__nfet_01v8[id]": 5e-12, "@m.b.msky130_fd_pr__nfet_01v8[vgs]": 0.0,
+              "@m.c.msky130_fd_pr__nfet_01v8[id]": 1e-4, "@m.c.msky130_fd_pr__nfet_01v8[vgs]": 1.8}
+    pmos, nmos = holdop.off_shares(values, devices, 1.8)
+    assert pmos == pytest.approx(3e-12)
+    assert nmos == pytest.approx(5e-12)
+    del values["@m.b.msky130_fd_pr__nfet_01v8[vgs]"]
+    with pytest.raises(ValueError):
+        holdop.off_shares(values, devices, 1.8)
+
+
+# ---------------------------------------------------------------- trim codes
+def test_trim_codes_table_reads_and_refuses_garbage():
+    codes = trimcodes.read_table()
+    assert all(0 <= code <= 15 for code in codes.values())
+    with pytest.raises(ValueError):
+        trimcodes.read_table(CASES / "trim_codes_garbled.csv")
+    with pytest.raises(ValueError):
+        trimcodes.read_table(CASES / "trim_codes_twice.csv")
+    with pytest.raises(ValueError):
+        trimcodes.code_for("nokit_corner")
