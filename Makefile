@@ -12,7 +12,7 @@ CELLS := critail_bitcell critail_predec critail_rowdrv critail_sense \
          critail_wdrv critail_holdbias critail_ctrl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists macro test signoff trim-codes clean
+.PHONY: all netlists schematics macro test signoff trim-codes clean
 all: netlists
 
 # ---------------------------------------------------------------- netlists
@@ -27,9 +27,21 @@ build/cells/%.spice: cells/%.sch
 	  -o $(abspath build/cells) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# ---------------------------------------------------------------- schematics
+# The leaf-cell schematics are typed out by cells/gen. The committed .sch
+# files stay the source of the netlist build, so rerun this after changing a
+# generator and commit both.
+schematics:
+	for cell in $(CELLS); do $(PYTHON) cells/gen/$$cell.py || exit 1; done
+
 # ---------------------------------------------------------------- main job
 macro: netlists
 	signoff sim $(CONFIG) macro --corner tt
+
+# ---------------------------------------------------------------- trim codes
+# Outside CI: the trim sweep of every corner, in parallel, takes 10 to 30 min.
+trim-codes: netlists
+	$(PYTHON) benches/trim_codes.py
 
 # ---------------------------------------------------------------- tests
 test: netlists

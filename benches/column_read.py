@@ -35,10 +35,12 @@ def main():
     schedule.cycle(Cycle("read", ROW))
     schedule.cycle(Cycle("idle"))
     fall = second + 10
-    text = macro.deck(corner, "column_read", schedule, stored, hold=False)
+    probes = [f"v(xdut.rwl{ROW})", f"v(xdut.xarr.xcol{COLUMN}.xsense.sense_out)",
+              f"v(xdut.xarr.vg{ROW})"]
+    text = macro.deck(corner, "column_read", schedule, stored, hold=False, probes=probes)
     text = text.replace(".end\n", "\n".join([
         f".meas tran access trig v(xdut.rwl{ROW}) val={corner['vdd'] / 2:.4g} td={fall - 1:.6g}n rise=1"
-        f" targ v(xdut.xarr.xcol{COLUMN}.xsense.so) val={corner['vdd'] / 2:.4g} td={fall - 1:.6g}n rise=1",
+        f" targ v(xdut.xarr.xcol{COLUMN}.xsense.sense_out) val={corner['vdd'] / 2:.4g} td={fall - 1:.6g}n rise=1",
         f".meas tran vg_max max v(xdut.xarr.vg{ROW}) from={fall:.6g}n to={fall + 10:.6g}n",
         ".end", ""]))
     values = spice.read_values(spice.run(text, "column_read", corner["dir"]))

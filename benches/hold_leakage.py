@@ -2,7 +2,13 @@
 # ============================================================================
 # hold_leakage.py    array hold leakage at the trimmed code and code 15
 # ============================================================================
-"""Command bench: prints ratio, trimmed_na and the ungated leakage's shares."""
+"""Command bench: prints ratio, trimmed_na and the ungated leakage's shares.
+
+The array holds the checkerboard at the trimmed code and at code 15, each
+entered from the written state and settled as in the macro bench. Leakage
+per bit is I(vdda) over 256 once VG has settled, so it includes every device
+that holds a bitline high. A cell that lost its state voids the figure.
+"""
 import re
 import sys
 from pathlib import Path
@@ -12,13 +18,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import holdop, readback, spice, stimulus, trimcodes  # noqa: E402
-from measure.stimulus import Schedule  # noqa: E402
 import macro  # noqa: E402
 
 ROWS = 16
 BITS = 256
-SETTLE_NS = 200.0
-AVERAGE_FROM_NS = 100.0
 
 
 def cell_devices(netlist_text):
@@ -48,26 +51,11 @@ def array_devices(netlist_text):
     return devices
 
 
-def hold_deck(corner, name, code, pattern, gmin, extra_control=()):
-    schedule = Schedule(hold=1, code=code)
-    schedule.wait(SETTLE_NS)
-    text = macro.deck(corner, name, schedule, pattern, hold=True, gmin=gmin)
-    lines = [f".meas tran ivdda avg i(vvdda) from={AVERAGE_FROM_NS}n to={SETTLE_NS}n"]
-    if extra_control:
-        lines += [".control", "op"] + list(extra_control) + ["run", ".endc"]
-    return text.replace(".end\n", "\n".join(lines) + "\n.end\n")
-
-
-def leakage(corner, code, pattern, gmin, extra_control=()):
-    """Leakage per bit in amperes, pattern errors, and the run's values and log."""
-    name = f"hold_code{code}_gmin{gmin:g}"
-    text = spice.run(hold_deck(corner, name, code, pattern, gmin, extra_control),
-                     name, corner["dir"])
-    values = spice.read_values(text)
-    current = -spice.require(values, ["ivdda"])[0]
-    errors = sum(bin(word ^ stored).count("1")
-                 for word, stored in zip(pattern, macro.stored_of(values)))
-    return current / BITS, errors, values, text
+def leakage(corner, code, pattern, name, gmin=macro.GMIN, control=()):
+    """Settled hold leakage per bit (A), pattern errors, values and log."""
+    current, words, _, values, log = macro.settle_run(corner, code, name, pattern, gmin=gmin,
+                                                      control=control)
+    return current / BITS, macro.bit_difference(words, pattern), values, log
 
 
 def main():
@@ -77,10 +65,11 @@ def main():
     devices = array_devices(corner["netlist"].read_text())
 
     trimmed, errors_trimmed, _, trimmed_log = leakage(
-        corner, code, pattern, macro.GMIN, holdop.floor_lines())
+        corner, code, pattern, "hold_trimmed", control=holdop.floor_lines())
     ungated, errors_ungated, values, _ = leakage(
-        corner, 15, pattern, macro.GMIN, holdop.device_lines(devices))
-    tenth, errors_tenth, _, _ = leakage(corner, code, pattern, macro.GMIN / 10)
+        corner, 15, pattern, "hold_ungated", control=holdop.device_lines(devices))
+    tenth, errors_tenth, _, _ = leakage(corner, code, pattern, "hold_trimmed_tenth_gmin",
+                                        gmin=macro.GMIN / 10)
 
     errors = errors_trimmed + errors_ungated + errors_tenth
     print(f"pattern_errors = {errors}")

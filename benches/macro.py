@@ -2,7 +2,7 @@
 # ============================================================================
 # macro.py    whole-macro write, trimmed hold and read-back
 # ============================================================================
-"""Command bench: prints bit_errors and the hold operating point's checks."""
+"""Command bench: prints bit_errors and the checks of the hold state."""
 import sys
 from pathlib import Path
 
@@ -14,58 +14,161 @@ from measure.holdop import floor_lines, read_floor  # noqa: E402
 from measure.stimulus import Cycle, Schedule  # noqa: E402
 
 ROWS = 16
-HOLD_NS = 1000.0
 GMIN = 1e-17
-STEP_NS = 0.02
-MAX_STEP_NS = 0.2
+STEP_NS = 0.1
+MAX_STEP_NS = 1.0
+# VG charges from the row's leakage alone, in seconds at the cold corners
+SETTLE_NS = 100e9
+SETTLE_MAX_STEP_NS = 5e9
+HOLD_NS = 1000.0
+# a hold run powers up instead of solving an operating point (see deck)
+RAMP_NS = 2.0
+SEED_END_NS = 7.0
+# VG may move this much over the second half of the settling time
+DRIFT_LIMIT_V = 0.005
 UPPER_LEVELS = ["netlist/critail.sp", "netlist/critail_decoder.sp", "netlist/critail_array.sp",
                 "netlist/critail_column.sp"]
 
 
 # ---------------------------------------------------------------- deck
-def deck(corner, title, schedule, stored, hold, gmin=GMIN, analysis="tran"):
-    """A run of the whole macro that starts from the DC solution seeded by STORED.
+def seed_lines(stored, power_up):
+    """Start from the state STORED holds, one word a row.
 
-    STORED holds each row's word. In hold the low node is seeded at mid-supply,
-    because VG sits hundreds of mV up and a seed at 0 V can pull the operating
-    point into the other state.
+    Each cell's high node is seeded through 1 mS to vdda and the seed is
+    ramped away before any pin moves. In the correct state the high node
+    already sits at vdda, so the seed carries almost nothing. A .nodeset on
+    all 512 storage nodes was tried instead: it costs ngspice about a second
+    per Newton iteration, and in hold it converged to the metastable solution
+    unless VG was guessed within a few hundred mV. With POWER_UP the supplies
+    ramp up first and the seed lasts until they are up.
     """
-    vdd = corner["vdd"]
-    low = 0.4 * vdd if hold else 0.0
-    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
-    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
-    lines.append(f".option num_threads=1 gmin={gmin:g} abstol=1e-18")
-    lines += stimulus.dut_lines()
-    lines += schedule.sources(vdd)
-
-    seeds = []
+    if power_up:
+        lines = [f"vseed seed 0 pwl(0 1 {SEED_END_NS - 2:g}n 1 {SEED_END_NS:g}n 0)"]
+    else:
+        lines = ["vseed seed 0 pwl(0 1 1n 1 3n 0)"]
     for row in range(ROWS):
         for column in range(stimulus.WIDTH):
-            bit = (stored[row] >> column) & 1
-            seeds.append(f"v({stimulus.cell_node(row, column, 'qb')})={vdd if bit else low:.3g}")
-            seeds.append(f"v({stimulus.cell_node(row, column, 'q')})={low if bit else vdd:.3g}")
-    for index in range(0, len(seeds), 8):
-        lines.append(".nodeset " + " ".join(seeds[index:index + 8]))
+            node = "qb" if (stored[row] >> column) & 1 else "q"
+            name = stimulus.cell_node(row, column, node)
+            lines.append(f"bseed{row}_{column} {name} 0 i=1e-3*v(seed)*(v({name})-v(vdda))")
+    return lines
 
-    saved = [f"v(dout{bit})" for bit in range(stimulus.WIDTH)]
+
+def state_measures(prefix, at_ns):
+    """Measures of every storage node at AT_NS, named PREFIX{row}_{column}_{node}."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(stimulus.WIDTH):
+            for node in ("q", "qb"):
+                lines.append(f".meas tran {prefix}{row}_{column}_{node} find "
+                             f"v({stimulus.cell_node(row, column, node)}) at={at_ns:.12g}n")
+    return lines
+
+
+def deck(corner, title, schedule, stored, hold, gmin=GMIN, probes=(), measures=(),
+         control=(), power_up=False):
+    """A transient of the whole macro over SCHEDULE, from the state STORED holds.
+
+    Reads are measured as r{index}_b{bit} and the state at the end as
+    s{row}_{column}_{node}. A run with HOLD settles hold, so it takes the
+    tiny gmin and abstol that hold currents need, and long steps.
+    """
+    vdd = corner["vdd"]
+    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
+    # KLU halves the time of a run of the whole macro. Access runs keep
+    # ngspice's gmin and abstol, which converge faster.
+    if hold:
+        # gear, because trapezoidal steps of a second ring in the supply current
+        lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol=1e-18")
+    else:
+        lines.append(".option num_threads=1 klu")
+    lines += stimulus.dut_lines()
+    lines += schedule.sources(vdd, RAMP_NS if power_up else None)
+    lines += seed_lines(stored, power_up)
+    if power_up:
+        lines = [line for line in lines if not line.startswith(("vvdda ", "vvdd "))]
+        lines += [f"vvdda vdda 0 pwl(0 0 {RAMP_NS:g}n {vdd})",
+                  f"vvdd vdd 0 pwl(0 0 {RAMP_NS:g}n {vdd})"]
+
+    stop = schedule.time_ns
+    saved = [f"v(dout{bit})" for bit in range(stimulus.WIDTH)] + list(probes)
     saved += [f"v({stimulus.cell_node(row, column, node)})"
               for row in range(ROWS) for column in range(stimulus.WIDTH) for node in ("q", "qb")]
-    if analysis == "tran":
-        stop = schedule.time_ns
-        lines.append(".save " + " ".join(saved))
-        lines.append(f".tran {STEP_NS}n {stop:.6g}n 0 {MAX_STEP_NS}n")
-        for index, (row, time_ns) in enumerate(schedule.reads):
-            for bit in range(stimulus.WIDTH):
-                lines.append(f".meas tran r{index}_b{bit} find v(dout{bit}) at={time_ns:.6g}n")
-        for row in range(ROWS):
-            for column in range(stimulus.WIDTH):
-                for node in ("q", "qb"):
-                    lines.append(f".meas tran s{row}_{column}_{node} find "
-                                 f"v({stimulus.cell_node(row, column, node)}) at={stop - 1:.6g}n")
-    else:
-        lines += [".control", "op", "print -i(vvdda)"] + floor_lines() + [".endc"]
+    lines.append(".save " + " ".join(saved))
+    max_step = SETTLE_MAX_STEP_NS if hold else MAX_STEP_NS
+    start = " uic" if power_up else ""
+    lines.append(f".tran {STEP_NS}n {stop:.12g}n 0 {max_step:g}n{start}")
+    for index, (row, time_ns) in enumerate(schedule.reads):
+        for bit in range(stimulus.WIDTH):
+            lines.append(f".meas tran r{index}_b{bit} find v(dout{bit}) at={time_ns:.12g}n")
+    lines += state_measures("s", stop - 1)
+    lines += list(measures)
+    if control:
+        lines += [".control", "run"] + list(control) + [".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- hold entry
+OP_FAILED = "operating point could not be simulated"
+# hold runs of this process that had to power up, printed by the benches
+POWER_UPS = [0]
+
+
+def run_hold(corner, name, build):
+    """Run the deck that BUILD(power_up) writes, from an operating point if one converges.
+
+    At ss_cold no operating point of the whole macro converges at gmin 1e-17
+    (gmin and source stepping both fail, in the decoder's stacks), while a
+    transient does. There the run starts from zero instead and ramps the
+    supplies and pins up while the seed holds the state. Starting that way
+    everywhere failed at ff_hot and sf_cold, with 'timestep too small' at
+    the hold edge.
+    """
+    try:
+        return spice.run(build(False), name, corner["dir"]), 0
+    except spice.SimulationError:
+        log = (corner["dir"] / f"{name}.log").read_text()
+        if OP_FAILED not in log:
+            raise
+    return spice.run(build(True), name, corner["dir"]), 1
+def enter_hold(schedule):
+    """Raise hold with the clock stopped and let VG settle; returns the settled time.
+
+    The state at the end of the settling time is the DC hold solution reached
+    from the written state, as the trim's own hold at each code reaches it.
+    """
+    schedule.wait(SEED_END_NS + 3.0)
+    schedule.set_hold(1)
+    schedule.wait(SETTLE_NS)
+    return schedule.time_ns
+
+
+def settle_measures(settled_ns):
+    """Hold current, storage nodes and VG drift of the settled hold state."""
+    lines = [f".meas tran ihold find i(vvdda) at={settled_ns:.12g}n"]
+    lines += state_measures("h", settled_ns)
+    for row in range(ROWS):
+        for name, at in (("vghalf", settled_ns / 2), ("vgend", settled_ns)):
+            lines.append(f".meas tran {name}{row} find v(xdut.xarr.vg{row}) at={at:.12g}n")
+    return lines
+
+
+def probes_for_hold():
+    return [f"v(xdut.xarr.vg{row})" for row in range(ROWS)]
+
+
+def settled(values):
+    """Hold current (A), stored words and VG drift (V) of a settled hold state."""
+    current = -spice.require(values, ["ihold"])[0]
+    words = stored_of(values, "h")
+    drift = max(abs(a - b) for a, b in zip(
+        spice.require(values, [f"vghalf{row}" for row in range(ROWS)]),
+        spice.require(values, [f"vgend{row}" for row in range(ROWS)])))
+    if drift > DRIFT_LIMIT_V:
+        raise spice.SimulationError(f"VG still moved {drift * 1e3:.1f} mV late in hold")
+    return current, words, drift
 
 
 # ---------------------------------------------------------------- results
@@ -78,12 +181,12 @@ def reads_of(values, schedule):
     return measured
 
 
-def stored_of(values):
-    """Each row's stored word at the end of a run."""
+def stored_of(values, prefix="s"):
+    """Each row's stored word from the measures named PREFIX{row}_{column}_{node}."""
     words = []
     for row in range(ROWS):
-        q = spice.require(values, [f"s{row}_{c}_q" for c in range(stimulus.WIDTH)])
-        qb = spice.require(values, [f"s{row}_{c}_qb" for c in range(stimulus.WIDTH)])
+        q = spice.require(values, [f"{prefix}{row}_{c}_q" for c in range(stimulus.WIDTH)])
+        qb = spice.require(values, [f"{prefix}{row}_{c}_qb" for c in range(stimulus.WIDTH)])
         words.append(readback.stored_word(q, qb))
     return words
 
@@ -94,18 +197,21 @@ def read_errors(values, schedule, expected, vdd):
     return readback.count_errors(wanted, measured, vdd)
 
 
+def bit_difference(words, others):
+    return sum(bin(a ^ b).count("1") for a, b in zip(words, others))
+
+
 # ---------------------------------------------------------------- runs
-def write_run(corner, code, name, pattern, start, interleaved):
-    """Writes PATTERN over START, with reads before hold; returns errors and state."""
+def write_run(corner, code, name, pattern, start, read_each):
+    """Writes PATTERN over START; returns read errors and the state at the end.
+
+    With READ_EACH every row is read in the cycle after its write. Otherwise
+    the rows are written back to back and not read before hold.
+    """
     schedule = Schedule(hold=0, code=code)
-    if interleaved:
-        for row in range(ROWS):
-            schedule.cycle(Cycle("write", row, pattern[row]))
-            schedule.cycle(Cycle("read", row))
-    else:
-        for row in range(ROWS):
-            schedule.cycle(Cycle("write", row, pattern[row]))
-        for row in range(ROWS):
+    for row in range(ROWS):
+        schedule.cycle(Cycle("write", row, pattern[row]))
+        if read_each:
             schedule.cycle(Cycle("read", row))
     schedule.cycle(Cycle("idle"))
     text = spice.run(deck(corner, name, schedule, start, hold=False), name, corner["dir"])
@@ -113,37 +219,40 @@ def write_run(corner, code, name, pattern, start, interleaved):
     return read_errors(values, schedule, pattern, corner["vdd"]), stored_of(values)
 
 
-def hold_schedule(code):
-    schedule = Schedule(hold=1, code=code)
+def hold_run(corner, code, name, pattern, stored):
+    """Hold from the written state, 1 us more with the clock stopped, wake, read.
+
+    Returns read errors, the end state, and the settled hold state's current,
+    words and VG drift.
+    """
+    schedule = Schedule(hold=0, code=code)
+    settled_ns = enter_hold(schedule)
     schedule.wait(HOLD_NS)
     schedule.set_hold(0)
     schedule.cycle(Cycle("idle"))
     for row in range(ROWS):
         schedule.cycle(Cycle("read", row))
     schedule.cycle(Cycle("idle"))
-    return schedule
+    log, started = run_hold(corner, name, lambda power_up: deck(
+        corner, name, schedule, stored, hold=True, probes=probes_for_hold(),
+        measures=settle_measures(settled_ns), power_up=power_up))
+    POWER_UPS[0] += started
+    values = spice.read_values(log)
+    errors = read_errors(values, schedule, pattern, corner["vdd"])
+    return (errors, stored_of(values)) + settled(values)
 
 
-def hold_run(corner, code, name, pattern, stored):
-    """Holds the written state for 1 us with the clock stopped, wakes and reads."""
-    schedule = hold_schedule(code)
-    text = spice.run(deck(corner, name, schedule, stored, hold=True), name, corner["dir"])
-    values = spice.read_values(text)
-    return read_errors(values, schedule, pattern, corner["vdd"]), stored_of(values)
-
-
-def gmin_check(corner, code, stored):
-    """The hold operating point at gmin and gmin/10: current change and floor."""
-    results = []
-    for gmin in (GMIN, GMIN / 10):
-        name = f"hold_op_gmin{gmin:g}"
-        text = spice.run(deck(corner, name, hold_schedule(code), stored, hold=True,
-                              gmin=gmin, analysis="op"), name, corner["dir"])
-        values = spice.read_values(text)
-        current = spice.require(values, ["-i(vvdda)"])[0]
-        results.append((current, read_floor(text, gmin)))
-    (current, floor), (current_tenth, _) = results
-    return current, floor, 100 * abs(current_tenth - current) / abs(current)
+def settle_run(corner, code, name, stored, gmin=GMIN, control=()):
+    """Hold entry alone; returns current, words, drift, values and log."""
+    schedule = Schedule(hold=0, code=code)
+    settled_ns = enter_hold(schedule)
+    schedule.wait(1.0)
+    log, started = run_hold(corner, name, lambda power_up: deck(
+        corner, name, schedule, stored, hold=True, gmin=gmin, probes=probes_for_hold(),
+        measures=settle_measures(settled_ns), control=control, power_up=power_up))
+    POWER_UPS[0] += started
+    values = spice.read_values(log)
+    return settled(values) + (values, log)
 
 
 def main():
@@ -153,21 +262,30 @@ def main():
     inverse = [readback.checkerboard(row, inverse=True) for row in range(ROWS)]
 
     # checkerboard over its inverse, every row read in the cycle after its write
-    before_1, written_1 = write_run(corner, code, "write_checkerboard", checkerboard, inverse, True)
-    current, floor, change = gmin_check(corner, code, written_1)
-    after_1, held_1 = hold_run(corner, code, "hold_checkerboard", checkerboard, written_1)
+    before, written = write_run(corner, code, "write_checkerboard", checkerboard, inverse, True)
+    after_1, held, current, in_hold, drift_1 = hold_run(
+        corner, code, "hold_checkerboard", checkerboard, written)
 
-    # inverse over the checkerboard, written back to back, then read
-    before_2, written_2 = write_run(corner, code, "write_inverse", inverse, held_1, False)
-    after_2, _ = hold_run(corner, code, "hold_inverse", inverse, written_2)
+    # the same hold entry at gmin/10; the floor from its junction voltages,
+    # which stand for those at full gmin
+    current_tenth, _, _, _, log = settle_run(corner, code, "hold_tenth_gmin", written,
+                                             gmin=GMIN / 10, control=floor_lines())
+    floor = read_floor(log, GMIN)
+
+    # inverse over the checkerboard, adjacent rows written back to back
+    _, written = write_run(corner, code, "write_inverse", inverse, held, False)
+    after_2, _, _, in_hold_2, drift_2 = hold_run(corner, code, "hold_inverse", inverse, written)
 
     print(f"trim_code = {code}")
-    print(f"write_read_errors = {before_1 + before_2}")
+    print(f"write_read_errors = {before}")
+    print(f"hold_state_errors = {bit_difference(in_hold, checkerboard) + bit_difference(in_hold_2, inverse)}")
     print(f"hold_read_errors = {after_1 + after_2}")
+    print(f"vg_drift_mv = {max(drift_1, drift_2) * 1e3:.4g}")
     print(f"hold_current_na = {current * 1e9:.6g}")
     print(f"gmin_floor_na = {floor * 1e9:.6g}")
-    print(f"gmin_change_pct = {change:.4g}")
-    print(f"bit_errors = {before_1 + before_2 + after_1 + after_2}")
+    print(f"gmin_change_pct = {100 * abs(current_tenth - current) / current:.4g}")
+    print(f"power_up_runs = {POWER_UPS[0]}")
+    print(f"bit_errors = {before + after_1 + after_2}")
 
 
 if __name__ == "__main__":

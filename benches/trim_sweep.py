@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim_sweep.py    retention of the array's DC hold state per code
+# trim_sweep.py    hold retention of the array at each code
 # ============================================================================
-"""Command bench: the macro's DC hold operating point at every code.
+"""Command bench: the macro's settled hold state at every code.
 
-Codes are solved from 15 downwards, each seeded with the checkerboard, and a
-code retains when every cell's state matches it. Prints lowest_retaining and
-trimmed_code (the lowest retaining code plus two, capped at 15), which
-`make trim-codes` collects into benches/trim_codes.csv.
+Codes are tried from 15 downwards, each entering hold from the written
+checkerboard, and a code retains when every cell still holds it once VG has
+settled. Prints lowest_retaining and trimmed_code (the lowest retaining code
+plus two, capped at 15), which `make trim-codes` collects into
+benches/trim_codes.csv.
 """
 import sys
 from pathlib import Path
@@ -16,41 +17,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import readback, spice, stimulus, trim  # noqa: E402
-from measure.stimulus import Schedule  # noqa: E402
+from measure import readback, spice, trim  # noqa: E402
 import macro  # noqa: E402
 
 ROWS = 16
-# a cell retains when its stored node is this far above its partner
-MARGIN_V = 0.01
-
-
-def state_lines():
-    lines = []
-    for row in range(ROWS):
-        for column in range(stimulus.WIDTH):
-            for node in ("q", "qb"):
-                lines.append(f"print v({stimulus.cell_node(row, column, node)})")
-    return lines
 
 
 def retains(corner, code, pattern):
-    name = f"sweep_code{code}"
-    text = macro.deck(corner, name, Schedule(hold=1, code=code), pattern, hold=True,
-                      analysis="op")
-    text = text.replace("print -i(vvdda)", "\n".join(["print -i(vvdda)", "print v(xdut.hs)"]
-                                                      + state_lines()))
-    values = spice.read_values(spice.run(text, name, corner["dir"]))
-    errors = 0
-    for row in range(ROWS):
-        for column in range(stimulus.WIDTH):
-            q, qb = spice.require(values, [f"v({stimulus.cell_node(row, column, node)})"
-                                           for node in ("q", "qb")])
-            bit = (pattern[row] >> column) & 1
-            held = (qb - q > MARGIN_V) if bit else (q - qb > MARGIN_V)
-            errors += not held
-    current = spice.require(values, ["-i(vvdda)"])[0]
-    return errors == 0, current
+    """Whether the settled hold state at CODE still holds PATTERN, and its current."""
+    current, words, _, _, _ = macro.settle_run(corner, code, f"sweep_code{code}", pattern)
+    return words == pattern, current
 
 
 def main():

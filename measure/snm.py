@@ -1,41 +1,41 @@
 # ============================================================================
-# snm.py    hold SNM from stepped series noise sources
+# snm.py    hold SNM from ramped series noise sources
 # ============================================================================
 """Seevinck's SNM: the largest series noise voltage that keeps the state.
 
-A DC sweep steps the two series sources together from 0 upwards while the
-cell starts in a seeded state. The state is kept while the stored node stays
-above its partner. The SNM of one state is the last step before the first
-flip; the cell's SNM is the smaller of its two states.
+The two series sources are ramped slowly in a transient, first against one
+stored state until the cell flips, then back through zero against the other.
+The SNM of a state is the noise voltage at which its storage nodes cross.
 """
 
 
-def state_snm(noise, high, low):
-    """The last noise voltage of the sweep at which HIGH is still above LOW.
+def ramp_value(points, time):
+    """The value of a PWL ramp, (time, value) points in rising time, at TIME."""
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("a ramp needs two or more points in rising time")
+    if not points[0][0] <= time <= points[-1][0]:
+        raise ValueError(f"time {time:g} is outside the ramp")
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise ValueError("unreachable")
 
-    NOISE must rise strictly. A sweep that starts flipped gives 0, and one
-    that never flips gives its last step, which the caller must treat as a
-    lower bound.
+
+def flip_snm(points, crossing, window):
+    """|noise| at the crossing time CROSSING, which must lie inside WINDOW.
+
+    WINDOW is the (start, end) of the ramp segment that pushes the state. A
+    crossing outside it means the cell flipped before the push or never did.
     """
-    if not (len(noise) == len(high) == len(low)) or not noise:
-        raise ValueError("sweep vectors are empty or differ in length")
-    if any(b <= a for a, b in zip(noise, noise[1:])):
-        raise ValueError("noise voltage does not rise strictly")
-    if high[0] <= low[0]:
-        return 0.0
-    kept = noise[0]
-    for vn, h, l in zip(noise, high, low):
-        if h <= l:
-            break
-        kept = vn
-    return kept
+    start, end = window
+    if not start <= crossing <= end:
+        raise ValueError(f"the cell crossed at {crossing:g} s, outside the push "
+                         f"from {start:g} to {end:g} s")
+    return abs(ramp_value(points, crossing))
 
 
-def flipped(noise, high, low):
-    """True when the sweep reaches a flip, so its SNM is not a lower bound."""
-    return any(h <= l for h, l in zip(high, low))
-
-
-def cell_snm(state_one, state_zero):
-    """The cell's SNM from the two seeded states' (noise, high, low) sweeps."""
-    return min(state_snm(*state_one), state_snm(*state_zero))
+def cell_snm(one, zero):
+    """The cell's SNM, the smaller of its two states' figures."""
+    if one < 0 or zero < 0:
+        raise ValueError("an SNM is never negative")
+    return min(one, zero)

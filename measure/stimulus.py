@@ -38,8 +38,15 @@ class Waveform:
         self.points.append((time_ns, last_level))
         self.points.append((time_ns + EDGE_NS, level))
 
-    def pwl(self, vdd):
-        return " ".join(f"{time:.4g}n {level * vdd:.4g}" for time, level in self.points)
+    def pwl(self, vdd, ramp_ns=None, scale=1.0):
+        """PWL text; with RAMP_NS the level rises from 0 with the supplies."""
+        points = list(self.points)
+        if ramp_ns:
+            if len(points) > 1 and points[1][0] <= ramp_ns:
+                raise ValueError("a pin moves while the supplies ramp up")
+            points[0] = (ramp_ns, points[0][1])
+            points.insert(0, (0.0, 0))
+        return " ".join(f"{time:.12g}n {level * vdd * scale:.6g}" for time, level in points)
 
 
 class Schedule:
@@ -85,12 +92,18 @@ class Schedule:
             self.reads.append((cycle.row, start + PERIOD_NS - 0.5))
         self.time_ns = start + PERIOD_NS
 
-    def sources(self, vdd, prefix="x"):
-        """SPICE lines: a PWL source and a series resistor for every pin."""
+    def sources(self, vdd, ramp_ns=None):
+        """SPICE lines: every pin driven through the source resistance.
+
+        The drivers are Norton sources, a PWL current into the pin with the
+        source resistance to ground, because a voltage source's branch current
+        must converge to abstol, and at the 1e-18 A of the hold runs the
+        current into a gate never did ('timestep too small' on vre#branch).
+        """
         lines = []
         for name, wave in self.pins.items():
-            lines.append(f"v{name} {name}_src 0 pwl({wave.pwl(vdd)})")
-            lines.append(f"r{name} {name}_src {name} {SOURCE_OHMS}")
+            lines.append(f"i{name} 0 {name} pwl({wave.pwl(vdd, ramp_ns, 1 / SOURCE_OHMS)})")
+            lines.append(f"r{name} {name} 0 {SOURCE_OHMS}")
         return lines
 
 

@@ -80,42 +80,56 @@ def test_trim_refuses_a_partial_sweep():
 
 
 # ---------------------------------------------------------------- SNM
-def test_state_snm_is_last_step_before_flip():
-    noise = [0.0, 0.05, 0.1, 0.15, 0.2]
-    high = [1.7, 1.6, 1.4, 0.3, 0.2]
-    low = [0.1, 0.2, 0.4, 1.5, 1.6]
-    assert snm.state_snm(noise, high, low) == pytest.approx(0.1)
-    assert snm.flipped(noise, high, low)
+RAMP = [(0.0, 0.0), (100.0, 0.0), (200.0, -0.9), (400.0, 0.9)]
 
 
-def test_state_snm_swapped_nodes_give_zero():
-    noise = [0.0, 0.05, 0.1]
-    assert snm.state_snm(noise, [0.1, 0.1, 0.1], [1.7, 1.7, 1.7]) == 0.0
+def test_ramp_value_interpolates_with_sign():
+    assert snm.ramp_value(RAMP, 50.0) == pytest.approx(0.0)
+    assert snm.ramp_value(RAMP, 150.0) == pytest.approx(-0.45)
+    assert snm.ramp_value(RAMP, 350.0) == pytest.approx(0.45)
+
+
+def test_flip_snm_is_noise_at_the_crossing():
+    # a flip 20 s into the first push is at 0.18 V, not 0.36 or -0.18
+    assert snm.flip_snm(RAMP, 120.0, (100.0, 200.0)) == pytest.approx(0.18)
+    assert snm.flip_snm(RAMP, 320.0, (300.0, 400.0)) == pytest.approx(0.18)
+
+
+def test_flip_outside_its_push_fails():
+    with pytest.raises(ValueError):
+        snm.flip_snm(RAMP, 90.0, (100.0, 200.0))
+    with pytest.raises(ValueError):
+        snm.flip_snm(RAMP, 250.0, (300.0, 400.0))
+    with pytest.raises(ValueError):
+        snm.ramp_value(RAMP, 500.0)
+    with pytest.raises(ValueError):
+        snm.ramp_value([(0.0, 0.0)], 0.0)
 
 
 def test_cell_snm_takes_the_worse_state_in_either_order():
-    good = ([0.0, 0.1, 0.2, 0.3], [1.7, 1.6, 1.5, 0.1], [0.1, 0.2, 0.3, 1.7])
-    poor = ([0.0, 0.1, 0.2, 0.3], [1.7, 0.1, 0.1, 0.1], [0.1, 1.7, 1.7, 1.7])
-    assert snm.cell_snm(good, poor) == pytest.approx(0.0)
-    assert snm.cell_snm(poor, good) == pytest.approx(0.0)
-    assert snm.cell_snm(good, good) == pytest.approx(0.2)
-
-
-def test_state_snm_refuses_bad_sweeps():
+    assert snm.cell_snm(0.15, 0.12) == pytest.approx(0.12)
+    assert snm.cell_snm(0.12, 0.15) == pytest.approx(0.12)
     with pytest.raises(ValueError):
-        snm.state_snm([], [], [])
-    with pytest.raises(ValueError):
-        snm.state_snm([0.0, 0.1], [1.0], [0.0, 0.0])
-    with pytest.raises(ValueError):
-        snm.state_snm([0.1, 0.0], [1.0, 1.0], [0.0, 0.0])
+        snm.cell_snm(-0.01, 0.12)
 
 
-def test_butterfly_reads_a_wrdata_file():
+def test_noisy_cell_rewires_the_four_cross_coupled_gates():
     import butterfly
-    noise, q, qb = butterfly.read_sweep(CASES / "sweep_ok.txt")
-    assert snm.state_snm(noise, q, qb) == pytest.approx(0.1)
+    netlist = """.subckt critail_bitcell WWL RWL WBL WBLB RBL VG VDDA VSS
+XM1 Q QB VG VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3
+XM2 QB Q VG VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3
+XM3 Q QB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt l=1 w=0.42
+XM4 QB Q VDDA VDDA sky130_fd_pr__pfet_01v8_hvt l=1 w=0.42
+XM8 A QB VG VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3
+.ends
+"""
+    cell = butterfly.noisy_cell(netlist)
+    assert "XM1 Q QBN VG VSS" in cell and "XM3 Q QBN VDDA VDDA" in cell
+    assert "XM2 QB QN VG VSS" in cell and "XM4 QB QN VDDA VDDA" in cell
+    # the read foot stays on QB itself
+    assert "XM8 A QB VG VSS" in cell
     with pytest.raises(ValueError):
-        butterfly.read_sweep(CASES / "trim_codes_garbled.csv")
+        butterfly.noisy_cell(netlist.replace("XM2 QB Q VG", "XM2 QB X VG"))
 
 
 # ---------------------------------------------------------------- ngspice output

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim_codes.py    writes benches/trim_codes.csv from the trim sweeps
+# ============================================================================
+"""Runs the trim_sweep bench at every corner through the sign-off command and
+writes each corner's trimmed code. A corner whose sweep fails gets no row,
+so every bench at the trimmed code fails there until it has one."""
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/critail.toml"
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+TABLE = ROOT / "benches" / "trim_codes.csv"
+FIGURES = re.compile(r"^trim_sweep (\S+): (.*)$", re.MULTILINE)
+
+HEADER = """\
+# Hold code of each corner, written by `make trim-codes` (benches/trim_codes.py
+# running benches/trim_sweep.py). The array enters hold from the written
+# checkerboard at each code from 15 down and settles; the lowest code at which
+# every cell still holds it, plus two, capped at 15, is kept. The model and the
+# trim controller do not exist yet, so these codes come from transistors.
+"""
+
+
+def sweep(corner):
+    done = subprocess.run(["signoff", "sim", CONFIG, "trim_sweep", "--corner", corner,
+                           "--out", f"build/signoff/sweep_{corner}"],
+                          cwd=ROOT, capture_output=True, text=True)
+    match = FIGURES.search(done.stdout)
+    figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", match.group(2))) if match else {}
+    if "trimmed_code" not in figures:
+        tail = (match.group(2) if match else done.stdout.strip()[-300:])
+        return corner, None, tail
+    return corner, figures, ""
+
+
+def main():
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        results = list(pool.map(sweep, CORNERS))
+    rows = ["corner,code,lowest_retaining"]
+    failed = False
+    for corner, figures, why in results:
+        if figures is None:
+            print(f"trim_codes: {corner} has no code: {why}", file=sys.stderr)
+            failed = True
+            continue
+        rows.append(f"{corner},{int(float(figures['trimmed_code']))},"
+                    f"{int(float(figures['lowest_retaining']))}")
+    TABLE.write_text(HEADER + "\n".join(rows) + "\n")
+    print(TABLE.read_text())
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
