@@ -61,7 +61,7 @@ def state_measures(prefix, at_ns):
         for column in range(stimulus.WIDTH):
             for node in ("q", "qb"):
                 lines.append(f".meas tran {prefix}{row}_{column}_{node} find "
-                             f"v({stimulus.cell_node(row, column, node)}) at={at_ns:.12g}n")
+                             f"v({stimulus.cell_node(row, column, node)}) at={at_ns:.15g}n")
     return lines
 
 
@@ -92,16 +92,16 @@ def deck(corner, title, schedule, stored, hold, gmin=GMIN, probes=(), measures=(
                   f"vvdd vdd 0 pwl(0 0 {RAMP_NS:g}n {vdd})"]
 
     stop = schedule.time_ns
-    saved = [f"v(dout{bit})" for bit in range(stimulus.WIDTH)] + list(probes)
+    saved = [f"v(dout{bit})" for bit in range(stimulus.WIDTH)] + ["i(vvdda)"] + list(probes)
     saved += [f"v({stimulus.cell_node(row, column, node)})"
               for row in range(ROWS) for column in range(stimulus.WIDTH) for node in ("q", "qb")]
     lines.append(".save " + " ".join(saved))
     max_step = SETTLE_MAX_STEP_NS if hold else MAX_STEP_NS
     start = " uic" if power_up else ""
-    lines.append(f".tran {STEP_NS}n {stop:.12g}n 0 {max_step:g}n{start}")
+    lines.append(f".tran {STEP_NS}n {stop:.15g}n 0 {max_step:g}n{start}")
     for index, (row, time_ns) in enumerate(schedule.reads):
         for bit in range(stimulus.WIDTH):
-            lines.append(f".meas tran r{index}_b{bit} find v(dout{bit}) at={time_ns:.12g}n")
+            lines.append(f".meas tran r{index}_b{bit} find v(dout{bit}) at={time_ns:.15g}n")
     lines += state_measures("s", stop - 1)
     lines += list(measures)
     if control:
@@ -139,7 +139,9 @@ def enter_hold(schedule):
     The state at the end of the settling time is the DC hold solution reached
     from the written state, as the trim's own hold at each code reaches it.
     """
-    schedule.wait(SEED_END_NS + 3.0)
+    # the array settles for a cycle after the seed before hold rises; a hold
+    # edge 8 ns after the seed ended gave "timestep too small" at sf_cold
+    schedule.wait(SEED_END_NS + 13.0)
     schedule.set_hold(1)
     schedule.wait(SETTLE_NS)
     return schedule.time_ns
@@ -147,11 +149,11 @@ def enter_hold(schedule):
 
 def settle_measures(settled_ns):
     """Hold current, storage nodes and VG drift of the settled hold state."""
-    lines = [f".meas tran ihold find i(vvdda) at={settled_ns:.12g}n"]
+    lines = [f".meas tran ihold find i(vvdda) at={settled_ns:.15g}n"]
     lines += state_measures("h", settled_ns)
     for row in range(ROWS):
         for name, at in (("vghalf", settled_ns / 2), ("vgend", settled_ns)):
-            lines.append(f".meas tran {name}{row} find v(xdut.xarr.vg{row}) at={at:.12g}n")
+            lines.append(f".meas tran {name}{row} find v(xdut.xarr.vg{row}) at={at:.15g}n")
     return lines
 
 

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/critail.toml"
+CONFIG = "benches/trim_sweep.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 TABLE = ROOT / "benches" / "trim_codes.csv"
 FIGURES = re.compile(r"^trim_sweep (\S+): (.*)$", re.MULTILINE)

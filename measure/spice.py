@@ -10,7 +10,7 @@ from pathlib import Path
 
 # ngspice prints some measures' values followed by their times (targ=, at=)
 VALUE = re.compile(r"^\s*([-@A-Za-z_][\w.\[\]()#:+\-]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)"
-                   r"(\s+(targ|at)=.*)?\s*$")
+                   r"(\s+(targ|at|from)=.*)?\s*$")
 FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
                    r"failed|could not find|no such|unknown)", re.IGNORECASE)
 # ngspice falls back to a transient when gmin and source stepping fail, and

@@ -46,7 +46,7 @@ class Waveform:
                 raise ValueError("a pin moves while the supplies ramp up")
             points[0] = (ramp_ns, points[0][1])
             points.insert(0, (0.0, 0))
-        return " ".join(f"{time:.12g}n {level * vdd * scale:.6g}" for time, level in points)
+        return " ".join(f"{time:.15g}n {level * vdd * scale:.6g}" for time, level in points)
 
 
 class Schedule:

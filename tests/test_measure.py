@@ -200,3 +200,36 @@ def test_trim_codes_table_reads_and_refuses_garbage():
         trimcodes.read_table(CASES / "trim_codes_twice.csv")
     with pytest.raises(ValueError):
         trimcodes.code_for("nokit_corner")
+
+
+# ---------------------------------------------------------------- stimulus
+def pwl_times(text):
+    return [float(token.rstrip("n")) for token in text.split()[0::2]]
+
+
+def test_pwl_keeps_edges_apart_after_a_long_hold():
+    from measure import stimulus
+    wave = stimulus.Waveform(1)
+    wave.set(100e9 + 1030.0, 0)
+    times = pwl_times(wave.pwl(1.8))
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert times[-1] - times[-2] == pytest.approx(stimulus.EDGE_NS, abs=1e-3)
+
+
+def test_overlapping_edges_are_refused():
+    from measure import stimulus
+    wave = stimulus.Waveform(1)
+    wave.set(10.0, 0)
+    with pytest.raises(ValueError):
+        wave.set(10.05, 1)
+    with pytest.raises(ValueError):
+        wave.pwl(1.8, ramp_ns=20.0)
+
+
+def test_norton_driver_gives_the_level_across_the_source_resistance():
+    from measure import stimulus
+    lines = stimulus.Schedule(hold=1, code=5).sources(1.8)
+    # 1.8 V behind 1 kOhm is 1.8 mA into the pin, never 1.8 A
+    assert "ihold 0 hold pwl(0n 0.0018)" in lines
+    assert "icode1 0 code1 pwl(0n 0)" in lines
+    assert f"rhold hold 0 {stimulus.SOURCE_OHMS}" in lines

@@ -1,0 +1,149 @@
+===========================
+critail design review table
+===========================
+
+1 Findings
+==========
+
+The plan's review worked concrete cases through the architecture by hand, and a second
+review of the plan added three cases. The table below gives each failing case in the
+project's terms, its severity, the fix now in the design, and what covers it today. A case
+marked as not covered stays on the pending list until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An opened inverter swept through its trip point draws far more than the starved tail
+       can sink, so VG moves under an open-loop butterfly and its SNM reads near 0.
+     - serious
+     - Seevinck's series noise sources in both gate paths of one cell of a live row, ramped
+       from each stored state. A DC sweep of them was replaced by a slow transient ramp,
+       because at gmin 1e-17 most of its points needed gmin stepping, which drops the state.
+     - butterfly bench (hold_snm, 30 samples at every corner); SNM extraction tests in
+       tests/test_measure.py.
+   * - 2
+     - gmin across every junction sets the cold hold figures: at 1e-12 S the artefact
+       exceeds the physical row current, every code retains and the ratio reads 1.
+     - serious
+     - Hold runs use gmin 1e-17 and abstol 1e-18, print the floor gmin times the sum of
+       junction voltages and the change at gmin/10, and fail on ngspice's transient
+       operating point.
+     - hold_leakage (row hold_gmin, at most 5% at tt and ss_cold) and the macro bench's
+       gmin_floor_na and gmin_change_pct.
+   * - 3
+     - A PMOS share of a third of the ungated leakage caps the leakage ratio near 1.
+     - serious
+     - The long pfet_01v8_hvt pull-ups leak femtoamps in this PDK, so the PMOS share is
+       small; the floor that limited the ratio at fs_hot was n+ junction leakage instead.
+       Wide nfet_01v8_lvt pull-downs and read foot with shared drains make the gated share
+       dominate (doc/notes/junction-floor.rst).
+     - hold_leakage at every corner (leakage_ratio), which prints pmos_share_pct and
+       nmos_share_pct.
+   * - 4
+     - The retention edge moves about 1.1 mV/K, so a code trimmed cool loses data when the
+       die warms in hold; a code trimmed at 1.98 V gives less at 1.62 V.
+     - serious
+     - The datasheet must state the trim's temperature and supply window and the rule to
+       trim again.
+     - Not covered yet: the datasheet and the crossing runs (tt code at ff_hot and fs_hot,
+       the 1.98 V code at 1.62 V) are on the pending list.
+   * - 5
+     - VG settles in about a second at ss_cold, so a short hold per code reads back at every
+       code and the search keeps a code that later loses data.
+     - serious
+     - The model carries C_VG and VG(t); the hold per code is a parameter of three time
+       constants at the coldest trimmed corner. The transistor benches let VG settle for
+       100 s before the state is taken and fail if VG still moves.
+     - Settling check in the macro, hold_leakage, butterfly and trim_sweep benches. The
+       trim bench's too-short-hold case is not built yet.
+   * - 6
+     - A model of 16 identical cells is 33% off near the trimmed code, because a
+       checkerboard row has cells with two off pfets and cells with one.
+     - serious
+     - Both stored states and the tail-bypassing current fitted and summed per row.
+     - Not covered yet: the model is pending.
+   * - 7
+     - With WBL = din a 1 is stored with QB low and reads back as 0.
+     - moderate
+     - WBLB = din and WBL its inverse, a non-inverting output latch, stored bit = QB.
+     - cell bench, row cell_write_read (one cell of each polarity written and read at tt).
+   * - 8
+     - A latch opened by clk alone reopens in a following write cycle and loses the read; a
+       delayed-clock precharge overlaps the rising RWL.
+     - moderate
+     - Latch open only while clk is low in a read; precharge is the pulse
+       NAND(clk, delayed clk), forced on in hold.
+     - macro bench (a read after every write, write_read_errors) and column_read driven by
+       critail_ctrl.
+   * - 9
+     - Data changing just after the rising edge reverses the write bitlines under the old
+       WWL, or both bitlines go high under a live WWL.
+     - moderate
+     - Write drivers act only in the low half and hold both bitlines at vdda otherwise; the
+       cell survives a dummy read.
+     - cell bench, row dummy_read at every corner; back-to-back writes of opposite data to
+       adjacent rows in the macro bench.
+   * - 10
+     - A lowest retaining code of 13 or 14 gives 15 and no gating; a down-counter wraps from
+       0 to 15; an unsettled VG gives fail, fail, retain.
+     - moderate
+     - Stop at the first failing code, cap at 15 with a status output, never wrap.
+     - The same rule in measure/trim.py, used by the transistor sweep, is tested for the cap,
+       the stop and a partial sweep. The trim controller and its cases are pending.
+   * - 11
+     - The generator draws about 1000 times the ungated array, worst at res low, -40 C and
+       1.98 V, a crossing that no corner covers.
+     - moderate
+     - Budget of 1.6 uA at that crossing; the datasheet gives the macro's total hold current
+       beside the per-bit figure.
+     - holdbias bench at every corner (bias_current); the crossing was run once outside CI
+       (doc/holdbias.rst).
+   * - 12
+     - Sixteen read stacks on one tail leave no window between VG in access and the code-0
+       bound of the tail.
+     - moderate
+     - The tail is sized from hold (nfet_01v8, W 2 um, L 0.5 um), with VG in access
+       budgeted at 0.6 V at ss_cold.
+     - column_read prints vg_access_v with all 16 columns discharging.
+   * - 13
+     - 230 cycles at a 0.1 ns step is 12 to 29 minutes a corner for the macro bench.
+     - moderate
+     - Clock stopped in hold, explicit steps, KLU, and a settled hold with long steps.
+     - Run times in section 3 of the README.
+   * - 14
+     - An SNM of 160 mV with sigma 20 mV sits exactly on 100 mV at mean minus 3 sigma.
+     - moderate
+     - Budget of 120 mV at mean minus 3 sigma.
+     - butterfly at every corner.
+   * - 15
+     - Nothing ties the code of the transistor runs to the code that the search on silicon
+       keeps; a code one step too high hides an SNM shortfall.
+     - serious
+     - Today the codes come from the transistor sweep of the array itself, written by its
+       generator. The model bench must find the lowest retaining code by a transistor sweep
+       at each corner and fail unless that code plus two, the controller's pick and the
+       committed code agree.
+     - Partly: benches/trim_codes.csv is written by `make trim-codes`. The agreement check
+       comes with the model and is pending.
+   * - 16
+     - A trim outside the temperature window writes its pattern over the user's data, and
+       entering hold without it loses the data.
+     - serious
+     - A trim overwrites the array. A hold that may leave the window must use code 15 until
+       the data has been read out, the trim repeated and the data written back.
+     - Not covered yet: the rule belongs to the datasheet and the trim controller, both
+       pending.
+   * - 17
+     - At the cold corners a read in the cycle after a write may see QB only partly risen,
+       because M4 is long and the macro bench's DC hold entry completed every write.
+     - moderate
+     - The macro bench reads every row of the first pattern in the cycle directly after its
+       write, before hold, and counts those bits in macro.bit_errors.
+     - macro bench at every corner (write_read_errors within bit_errors).
