@@ -66,7 +66,7 @@ def state_measures(prefix, at_ns):
 
 
 def deck(corner, title, schedule, stored, hold, gmin=GMIN, probes=(), measures=(),
-         control=(), power_up=False):
+         control=(), power_up=False, wake_ns=None):
     """A transient of the whole macro over SCHEDULE, from the state STORED holds.
 
     Reads are measured as r{index}_b{bit} and the state at the end as
@@ -78,9 +78,17 @@ def deck(corner, title, schedule, stored, hold, gmin=GMIN, probes=(), measures=(
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     # KLU halves the time of a run of the whole macro. Access runs keep
     # ngspice's gmin and abstol, which converge faster.
-    if hold:
+    if hold and wake_ns is None:
         # gear, because trapezoidal steps of a second ring in the supply current
         lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol=1e-18")
+    elif hold:
+        # Coming out of steps of seconds into the wake-up edges failed with
+        # 'timestep too small' under gear, and under trapezoidal integration
+        # too unless breakpoints shrink the steps a decade at a time first.
+        lines.append(f".option num_threads=1 klu gmin={gmin:g} abstol=1e-18")
+        ticks = [0.0] + [wake_ns - 10.0 ** k for k in range(10, -1, -1)]
+        lines.append("vtick tick 0 pwl(" + " ".join(f"{t:.15g}n 0" for t in ticks) + ")")
+        lines.append("rtick tick 0 1meg")
     else:
         lines.append(".option num_threads=1 klu")
     lines += stimulus.dut_lines()
@@ -161,14 +169,18 @@ def probes_for_hold():
     return [f"v(xdut.xarr.vg{row})" for row in range(ROWS)]
 
 
-def settled(values):
-    """Hold current (A), stored words and VG drift (V) of a settled hold state."""
+def settled(values, strict=True):
+    """Hold current (A), stored words and VG drift (V) of a settled hold state.
+
+    With STRICT a VG that still moves fails the run, because its figures
+    would not be those of the hold state.
+    """
     current = -spice.require(values, ["ihold"])[0]
     words = stored_of(values, "h")
     drift = max(abs(a - b) for a, b in zip(
         spice.require(values, [f"vghalf{row}" for row in range(ROWS)]),
         spice.require(values, [f"vgend{row}" for row in range(ROWS)])))
-    if drift > DRIFT_LIMIT_V:
+    if strict and drift > DRIFT_LIMIT_V:
         raise spice.SimulationError(f"VG still moved {drift * 1e3:.1f} mV late in hold")
     return current, words, drift
 
@@ -230,6 +242,7 @@ def hold_run(corner, code, name, pattern, stored):
     schedule = Schedule(hold=0, code=code)
     settled_ns = enter_hold(schedule)
     schedule.wait(HOLD_NS)
+    wake_ns = schedule.time_ns
     schedule.set_hold(0)
     schedule.cycle(Cycle("idle"))
     for row in range(ROWS):
@@ -237,14 +250,16 @@ def hold_run(corner, code, name, pattern, stored):
     schedule.cycle(Cycle("idle"))
     log, started = run_hold(corner, name, lambda power_up: deck(
         corner, name, schedule, stored, hold=True, probes=probes_for_hold(),
-        measures=settle_measures(settled_ns), power_up=power_up))
+        measures=settle_measures(settled_ns), power_up=power_up, wake_ns=wake_ns))
     POWER_UPS[0] += started
     values = spice.read_values(log)
     errors = read_errors(values, schedule, pattern, corner["vdd"])
-    return (errors, stored_of(values)) + settled(values)
+    # Trapezoidal steps of seconds leave VG ringing by tens of mV (32 mV at
+    # tt), so this run's hold state is not judged; the Gear settling runs are.
+    return (errors, stored_of(values)) + settled(values, strict=False)
 
 
-def settle_run(corner, code, name, stored, gmin=GMIN, control=()):
+def settle_run(corner, code, name, stored, gmin=GMIN, control=(), strict=True):
     """Hold entry alone; returns current, words, drift, values and log."""
     schedule = Schedule(hold=0, code=code)
     settled_ns = enter_hold(schedule)
@@ -254,7 +269,7 @@ def settle_run(corner, code, name, stored, gmin=GMIN, control=()):
         measures=settle_measures(settled_ns), control=control, power_up=power_up))
     POWER_UPS[0] += started
     values = spice.read_values(log)
-    return settled(values) + (values, log)
+    return settled(values, strict) + (values, log)
 
 
 def main():
@@ -265,29 +280,33 @@ def main():
 
     # checkerboard over its inverse, every row read in the cycle after its write
     before, written = write_run(corner, code, "write_checkerboard", checkerboard, inverse, True)
-    after_1, held, current, in_hold, drift_1 = hold_run(
-        corner, code, "hold_checkerboard", checkerboard, written)
-
-    # the same hold entry at gmin/10; the floor from its junction voltages,
-    # which stand for those at full gmin
-    current_tenth, _, _, _, log = settle_run(corner, code, "hold_tenth_gmin", written,
-                                             gmin=GMIN / 10, control=floor_lines())
+    current, in_hold, drift_1, _, log = settle_run(corner, code, "settle_checkerboard", written,
+                                                   control=floor_lines())
+    current_tenth, _, _, _, _ = settle_run(corner, code, "settle_tenth_gmin", written,
+                                           gmin=GMIN / 10)
     floor = read_floor(log, GMIN)
+    after_1, held, _, _, _ = hold_run(corner, code, "hold_checkerboard", checkerboard, written)
 
     # inverse over the checkerboard, adjacent rows written back to back
     _, written = write_run(corner, code, "write_inverse", inverse, held, False)
-    after_2, _, _, in_hold_2, drift_2 = hold_run(corner, code, "hold_inverse", inverse, written)
+    _, in_hold_2, drift_2, _, _ = settle_run(corner, code, "settle_inverse", written)
+    after_2, _, _, _, _ = hold_run(corner, code, "hold_inverse", inverse, written)
 
+    # A cell that lost its state in the Gear settling run counts as read wrong
+    # even where the trapezoidal wake-up run read it right.
+    lost_1 = bit_difference(in_hold, checkerboard)
+    lost_2 = bit_difference(in_hold_2, inverse)
+    errors = before + max(after_1, lost_1) + max(after_2, lost_2)
     print(f"trim_code = {code}")
     print(f"write_read_errors = {before}")
-    print(f"hold_state_errors = {bit_difference(in_hold, checkerboard) + bit_difference(in_hold_2, inverse)}")
+    print(f"hold_state_errors = {lost_1 + lost_2}")
     print(f"hold_read_errors = {after_1 + after_2}")
     print(f"vg_drift_mv = {max(drift_1, drift_2) * 1e3:.4g}")
     print(f"hold_current_na = {current * 1e9:.6g}")
     print(f"gmin_floor_na = {floor * 1e9:.6g}")
-    print(f"gmin_change_pct = {100 * abs(current_tenth - current) / current:.4g}")
+    print(f"gmin_change_pct = {100 * abs(current_tenth - current) / abs(current):.4g}")
     print(f"power_up_runs = {POWER_UPS[0]}")
-    print(f"bit_errors = {before + after_1 + after_2}")
+    print(f"bit_errors = {errors}")
 
 
 if __name__ == "__main__":

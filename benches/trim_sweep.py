@@ -24,9 +24,16 @@ ROWS = 16
 
 
 def retains(corner, code, pattern):
-    """Whether the settled hold state at CODE still holds PATTERN, and its current."""
-    current, words, _, _, _ = macro.settle_run(corner, code, f"sweep_code{code}", pattern)
-    return words == pattern, current
+    """Whether the settled hold state at CODE still holds PATTERN, and its current.
+
+    A code whose VG still moves at the end of the settling time counts as
+    failing, which errs towards a higher code and less gating.
+    """
+    current, words, drift, _, _ = macro.settle_run(corner, code, f"sweep_code{code}", pattern,
+                                                   strict=False)
+    if drift > macro.DRIFT_LIMIT_V:
+        print(f"code{code}_drift_mv = {drift * 1e3:.4g}")
+    return words == pattern and drift <= macro.DRIFT_LIMIT_V, current
 
 
 def main():

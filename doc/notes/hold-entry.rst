@@ -33,14 +33,30 @@ Fix
 ---
 
 Every run now starts in access from the written state, which is seeded through 1 mS from each
-cell's high node to vdda and ramped away in the first 3 ns.
-A hold run then raises hold with the clock stopped and lets VG settle for 10 s, with steps of
-up to 0.5 s, which is many times VG's time constant at every corner.
-The state at the end of that settling time is the DC hold solution reached from the written
-state, the same state that the trim reaches at each code; the bench fails if VG still moved by
-more than 5 mV over the second half of it.
-Hold runs use Gear integration, because trapezoidal steps of 0.5 s rang in the supply current
-(the current at code 7 at ff_hot read -728 nA).
-With Gear the settled current at codes 14 and 15 at ff_hot equals the current of a correct
-operating point to four digits (714.09 against 714.08 nA, 3319.46 against 3319.5 nA).
-All command benches use KLU, which halved the time of a transient of the whole macro.
+cell's high node to vdda and ramped away in the first 3 ns. A hold run then raises hold with
+the clock stopped and lets VG settle for 100 s, with steps of up to 5 s, many times VG's time
+constant at every corner. The state at the end of that settling time is the DC hold solution
+reached from the written state, the state that the trim reaches at each code.
+
+Three numerical failures shaped how those runs are made:
+
+- Trapezoidal steps of seconds ring. The supply current at code 7 at ff_hot read -728 nA, and
+  VG at tt drifted 32 mV over the second half of the settling time. The settling runs that
+  give the hold figures and judge retention therefore use Gear integration, and fail if VG
+  still moves by more than 5 mV over the second half. With Gear the settled current at codes
+  14 and 15 at ff_hot equals that of a correct operating point to four digits (714.09 against
+  714.08 nA, 3319.46 against 3319.5 nA).
+- Gear integration failed with 'timestep too small' where the steps of seconds end at the
+  wake-up edges, at gmin 1e-17 and at the default gmin alike. The run that wakes and reads
+  after hold therefore uses trapezoidal integration, with breakpoints a decade apart that shrink
+  the steps before the first edge. Its hold state is not judged; a cell that lost its state in
+  the Gear run counts as read wrong even where the wake-up run read it right.
+- At ss_cold no operating point of the whole macro converges at gmin 1e-17: gmin and source
+  stepping both fail in the decoder's stacks. Where that happens the run starts from zero and
+  ramps the supplies and pins up while the seed holds the state (power_up_runs counts these).
+  Starting that way everywhere failed at ff_hot and sf_cold at the hold edge.
+
+The pins are driven by Norton sources (a current into the pin across the 1 kOhm source
+resistance), because a voltage source's branch current into a gate did not converge to abstol
+1e-18 ('timestep too small' on vre#branch). All command benches use KLU, which halved the time
+of a transient of the whole macro.

@@ -1,0 +1,117 @@
+# critail
+
+critail is a 256-bit (16 words of 16 bits) retention SRAM macro in SKY130 for an industrial
+motor-control microcontroller. It is built on the shared-current 10T cell: every row has one
+nfet_01v8 tail, gated by the hold-state signal HS, that carries both the cross-coupled core
+current and the read-foot current of its 16 cells. In access HS sits at the supply; in hold it
+sits at a trimmed code from a res_high_po string, the row's virtual ground VG rises until the
+row's leakage equals the tail's, and every cell keeps its data across vdda minus VG. The main
+figure is hold leakage per bit after trim.
+
+This release is the whole macro as first-cut transistors (schematics with estimated wire
+loads) doing its job at the typical corner, with a testbench for every transistor row of the
+specification. Nothing is drawn yet, and the model and the trim controller do not exist yet.
+
+## 1 Block diagram
+
+```
+ addr[3:0] --> critail_decoder (2 x critail_predec, 16 x critail_rowdrv) --> WWL[15:0], RWL[15:0]
+ clk, we, re, hold --> critail_ctrl --> PCHB, WEN, REN, WDEN, LE, LEB, HOLDB
+ code[3:0], hold --> critail_holdbias --HS--> 16 row tails (VG[15:0])
+                                                   |
+ din[15:0] --> 16 x critail_wdrv --> WBL/WBLB --> critail_array: 16 x critail_column
+                                                   (16 x critail_bitcell + critail_sense)
+ dout[15:0] <-- output latch <-- skewed inverter <-- RBL precharge + RBL
+```
+
+Leaf cells are xschem schematics in cells/ (typed out by the generators in cells/gen/), and
+the upper levels are SPICE in netlist/ (critail_column.sp and critail_array.sp typed out by
+netlist/gen_netlists.py, critail_decoder.sp by netlist/gen_decoder.py, critail.sp written by
+hand). The macro's pins are those of section 3 of the critail architecture.
+
+The first cut departs from the plan in two places, each with a design note:
+
+| Change | Reason | Note |
+|---|---|---|
+| M1, M2 and M8 are nfet_01v8_lvt of W 3 um in two fingers, M9 an nfet_01v8_lvt of W 0.42 um | at fs_hot the n+ junctions, which the tail does not gate, leaked as much as nfet_01v8 channels, capping the leakage ratio at 1.1 | doc/notes/junction-floor.rst |
+| Hold is entered by letting VG settle for 100 s in a transient, not from a .nodeset operating point | nodesets on 512 nodes cost a second per Newton step and converged to the metastable state | doc/notes/hold-entry.rst |
+
+## 2 Results
+
+The table gives each row of the specification with the figure measured at the typical corner
+on the schematic (estimated wire loads, no layout), the command that made it, and its status.
+Rows at other corners are run by `signoff run signoff/critail.toml`, whose report
+(build/signoff/critail/report.json and spec/table.md) holds every corner's figure; the rows
+that fail there are listed in signoff/pending with their reasons.
+
+| Row | Figure at tt | Limit | Run | Status |
+|---|---|---|---|---|
+| readback_tt | 0 wrong bits of 768 read (256 before hold, 512 after) | 0 | `signoff sim signoff/critail.toml macro --corner tt` | met |
+| read_access | 0.654 ns (ss_cold: 1.136 ns) | 5 ns, extracted | `signoff sim signoff/critail.toml column_read --corner tt` | schematic only, pending until the column is drawn |
+| leakage_ratio | 219.6 | at least 3 | `signoff sim signoff/critail.toml hold_leakage --corner tt` | met at tt |
+| leakage_fast_hot | see report (ff_hot only) | 5 nA | hold_leakage at ff_hot | see report |
+| hold_snm | 29.4 mV without mismatch (code 4) | 100 mV at mean minus 3 sigma | `signoff sim signoff/critail.toml butterfly --corner tt --samples 0` | missed, pending |
+| supply_power | 0.128 mW | 0.3 mW | `signoff sim signoff/critail.toml power --corner tt` | met |
+| bias_current | 1.095 uA | 2 uA | `signoff sim signoff/critail.toml holdbias --corner tt` | met |
+| model_agreement | no model yet | 25% | none | pending |
+| trim rows | no controller yet | | none | pending |
+
+Further figures of the same runs at tt: the trimmed code is 4 (lowest retaining code 2), VG
+in hold is 1.18 V, the trimmed hold current is 0.126 pA per bit against 27.8 pA per bit with
+HS at the supply, the off-pfet channel share of the ungated leakage is below 0.001% and the
+off-nfet channel share 95% (the rest is junction leakage), the gmin floor is 0.22 fA per bit
+and the trimmed leakage moves by 0.018% when gmin is divided by 10. VG reaches 0.76 V at tt
+and 0.54 V at ss_cold while all 16 columns discharge their read bitlines.
+
+The project's own rows are cell_write_read (one cell of each polarity written and read at tt,
+0 errors), dummy_read (no cell flips with WWL high and both write bitlines at vdda, at every
+corner) and hold_gmin (the gmin/10 change at tt and ss_cold).
+
+## 3 Run times
+
+The times below are wall-clock minutes of one bench at tt through `signoff sim`, measured
+while seven other simulations shared the eight cores, so they overstate an idle machine.
+
+| Bench | Minutes at tt |
+|---|---|
+| macro | 8.0 |
+| hold_leakage | 1.1 |
+| butterfly, one sample without mismatch | 0.1 |
+| column_read | 0.5 |
+| power | 1.5 |
+| holdbias | 0.1 |
+| cell | 0.1 |
+
+The trim sweep of all five corners (`make trim-codes`) took about 26 minutes in parallel and
+is not part of CI. The time of the whole CI run is recorded in doc/runtimes.rst.
+
+## 4 Use
+
+The project needs `signoff`, the sign-off command installed on this machine, besides xschem
+and ngspice. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list (signoff/pending).
+
+On a fresh machine, set up and run the main job (the macro bench at tt, printing its
+figures), then the tests:
+
+```
+python3 -m pip install pytest==8.3.4 && make macro
+make test
+```
+
+`make netlists` builds the leaf netlists from the schematics, `make trim-codes` remakes
+benches/trim_codes.csv from transistor sweeps, and `bash .ci/run` is the CI job: it builds
+everything, runs the tests, runs `signoff run signoff/critail.toml` whole, prints the pending
+list and fails on SIGNOFF FAIL.
+
+## 5 Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | leaf-cell schematics and their generators |
+| netlist/ | upper levels and their generators |
+| benches/ | testbenches, the trim sweep and benches/trim_codes.csv |
+| measure/ | measurement code of the command benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code and the schematics, test cases and planted faults |
+| doc/ | block notes, design notes and the design review table |
