@@ -89,7 +89,7 @@ def timeline(vdd):
 def deck(corner, code):
     vdd = corner["vdd"]
     pattern = readback.checkerboard(0) | 1
-    points, _, _ = timeline(vdd)
+    points, _, push_zero = timeline(vdd)
     lines = ["* critail hold SNM, live row", f".include {corner['header']}",
              f".include {corner['netlist']}", noisy_cell(corner["netlist"].read_text()),
              ".option num_threads=1 klu method=gear gmin=1e-17 abstol=1e-18",
@@ -135,7 +135,11 @@ def deck(corner, code):
               f".meas tran held_qb find v(xc0.qb) at={SETTLE_S:g}",
               f".meas tran held_q find v(xc0.q) at={SETTLE_S:g}",
               f".meas tran cross_one when v(xc0.qb)=v(xc0.q) td={SETTLE_S:g} cross=1",
-              f".meas tran cross_zero when v(xc0.qb)=v(xc0.q) td={SETTLE_S:g} cross=2",
+              f".meas tran flipped_qb find v(xc0.qb) at={push_zero[0]:g}",
+              f".meas tran flipped_q find v(xc0.q) at={push_zero[0]:g}",
+              # the flip back is looked for inside its own push only, because a
+              # cell can cross twice while it flips
+              f".meas tran cross_zero when v(xc0.qb)=v(xc0.q) td={push_zero[0]:g} cross=1",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -151,7 +155,10 @@ def main():
         raise spice.SimulationError(f"VG still moved {abs(settled - half) * 1e3:.1f} mV late in hold")
     if high <= low:
         raise spice.SimulationError("the cell under test lost its stored 1 before the noise rose")
-    cross_one, cross_zero = spice.require(values, ["cross_one", "cross_zero"])
+    cross_one, cross_zero, qb, q = spice.require(
+        values, ["cross_one", "cross_zero", "flipped_qb", "flipped_q"])
+    if qb >= q:
+        raise spice.SimulationError("the cell under test does not store 0 before the second push")
     points, push_one, push_zero = timeline(corner["vdd"])
     one = snm.flip_snm(points, cross_one, push_one)
     zero = snm.flip_snm(points, cross_zero, push_zero)

@@ -84,7 +84,7 @@ def main():
     print(f"pmos_share_pct = {100 * pmos / (ungated * BITS):.4g}")
     print(f"nmos_share_pct = {100 * nmos / (ungated * BITS):.4g}")
     print(f"gmin_floor_na = {floor * 1e9:.6g}")
-    print(f"gmin_change_pct = {100 * abs(tenth - trimmed) / trimmed:.4g}")
+    print(f"gmin_change_pct = {100 * abs(tenth - trimmed) / abs(trimmed):.4g}")
     print(f"trimmed_na = {trimmed * 1e9:.6g}")
     print(f"ratio = {ungated / trimmed:.6g}")
 

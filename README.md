@@ -36,25 +36,31 @@ The first cut departs from the plan in two places, each with a design note:
 | M1, M2 and M8 are nfet_01v8_lvt of W 3 um in two fingers, M9 an nfet_01v8_lvt of W 0.42 um | at fs_hot the n+ junctions, which the tail does not gate, leaked as much as nfet_01v8 channels, capping the leakage ratio at 1.1 | doc/notes/junction-floor.rst |
 | Hold is entered by letting VG settle for 100 s in a transient, not from a .nodeset operating point | nodesets on 512 nodes cost a second per Newton step and converged to the metastable state | doc/notes/hold-entry.rst |
 
+The other design failures met on the way are in doc/notes/ (hold SNM, the supply current at the cold corners, the wake-up at sf_cold), and each block has its note in doc/.
+
 ## 2 Results
 
-The table gives each row of the specification with the figure measured at the typical corner
-on the schematic (estimated wire loads, no layout), the command that made it, and its status.
-Rows at other corners are run by `signoff run signoff/critail.toml`, whose report
-(build/signoff/critail/report.json and spec/table.md) holds every corner's figure; the rows
-that fail there are listed in signoff/pending with their reasons.
+The table gives each row of the specification with its figures, the bench that made them and
+its status. The report of a run (build/signoff/critail/report.json and spec/table.md) holds
+every corner's figure, and the rows that fail are listed in signoff/pending with their reasons.
 
-| Row | Figure at tt | Limit | Run | Status |
+| Row | Figure | Limit | Run | Status |
 |---|---|---|---|---|
-| readback_tt | 0 wrong bits of 768 read (256 before hold, 512 after) | 0 | `signoff sim signoff/critail.toml macro --corner tt` | met |
-| read_access | 0.654 ns (ss_cold: 1.136 ns) | 5 ns, extracted | `signoff sim signoff/critail.toml column_read --corner tt` | schematic only, pending until the column is drawn |
-| leakage_ratio | 219.6 | at least 3 | `signoff sim signoff/critail.toml hold_leakage --corner tt` | met at tt |
-| leakage_fast_hot | see report (ff_hot only) | 5 nA | hold_leakage at ff_hot | see report |
-| hold_snm | 29.4 mV without mismatch (code 4) | 100 mV at mean minus 3 sigma | `signoff sim signoff/critail.toml butterfly --corner tt --samples 0` | missed, pending |
-| supply_power | 0.128 mW | 0.3 mW | `signoff sim signoff/critail.toml power --corner tt` | met |
-| bias_current | 1.095 uA | 2 uA | `signoff sim signoff/critail.toml holdbias --corner tt` | met |
+| readback_tt | 0 wrong bits of 768 read (256 before hold, 512 after) at tt | 0 | macro | met |
+| readback | 0 at tt, ss_cold, ff_hot and fs_hot; no figure at sf_cold, where the wake-up run does not converge | 0 | macro | pending at sf_cold |
+| read_access | 0.654 ns at tt, 1.136 ns worst (ss_cold) | 5 ns, extracted | column_read | met on the schematic; the column is not drawn yet |
+| leakage_ratio | 220 at tt, 118 at ff_hot, 572 at sf_cold, 7.9 at fs_hot; -90 at ss_cold | at least 3 | hold_leakage | missed at ss_cold, pending |
+| leakage_fast_hot | 0.110 nA per bit at ff_hot | 5 nA | hold_leakage | met |
+| hold_snm | mean minus 3 sigma of 30 samples: 31 mV at tt, 191 at ss_cold, 3 at ff_hot, 78 at sf_cold, 20 at fs_hot | 100 mV | butterfly | missed, pending |
+| supply_power | 0.128 mW at tt | 0.3 mW | power | met |
+| bias_current | 1.305 uA worst (ff_hot) | 2 uA | holdbias | met |
 | model_agreement | no model yet | 25% | none | pending |
 | trim rows | no controller yet | | none | pending |
+
+Every figure comes from the schematic with estimated wire loads, from the CI run of
+`signoff run signoff/critail.toml` recorded in doc/runtimes.rst; a single bench is rerun with
+`signoff sim signoff/critail.toml BENCH --corner CORNER`. The trimmed codes are 4 at tt, 6 at
+ss_cold, 7 at ff_hot, 5 at sf_cold and 2 at fs_hot (benches/trim_codes.csv).
 
 Further figures of the same runs at tt: the trimmed code is 4 (lowest retaining code 2), VG
 in hold is 1.18 V, the trimmed hold current is 0.126 pA per bit against 27.8 pA per bit with
@@ -69,21 +75,8 @@ corner) and hold_gmin (the gmin/10 change at tt and ss_cold).
 
 ## 3 Run times
 
-The times below are wall-clock minutes of one bench at tt through `signoff sim`, measured
-while seven other simulations shared the eight cores, so they overstate an idle machine.
-
-| Bench | Minutes at tt |
-|---|---|
-| macro | 8.0 |
-| hold_leakage | 1.1 |
-| butterfly, one sample without mismatch | 0.1 |
-| column_read | 0.5 |
-| power | 1.5 |
-| holdbias | 0.1 |
-| cell | 0.1 |
-
-The trim sweep of all five corners (`make trim-codes`) took about 26 minutes in parallel and
-is not part of CI. The time of the whole CI run is recorded in doc/runtimes.rst.
+The macro bench takes 8 minutes at tt, the other benches between 0.1 and 1.5 minutes, and the
+whole CI run took 19.3 minutes on 8 cores; doc/runtimes.rst gives each bench.
 
 ## 4 Use
 
