@@ -12,14 +12,15 @@ after 100 s in hold at code 5.
 Attempts
 --------
 
-Three runs were made at sf_cold, each on the schematic:
+Two runs were made at sf_cold, each on the schematic:
 
-1. Gear integration through 100 s of hold into the wake-up edges: 'timestep too small' at
-   the first edge, as at the other corners.
-2. Trapezoidal integration with breakpoints a decade apart before the first edge (the form
-   that passes at tt, ss_cold, ff_hot and fs_hot): 'timestep too small' at 100 s.
-3. The same with a settling time of 1 ms instead of 100 s: 'timestep too small' at 1.001 ms,
+1. Trapezoidal integration through 100 s of hold, with breakpoints a decade apart before the
+   first edge (the form that passes at tt, ss_cold, ff_hot and fs_hot): 'timestep too small'
+   at 100 s.
+2. The same with a settling time of 1 ms instead of 100 s: 'timestep too small' at 1.001 ms,
    so the long steps are not the cause.
+
+Gear integration into the wake-up edges was tried at tt only, where it failed the same way.
 
 Cause
 -----
