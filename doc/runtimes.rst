@@ -6,11 +6,10 @@ critail run times
 ==============
 
 `bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 19.3
-minutes of wall-clock time and 102 minutes of CPU time. That run preceded the last change to the
-butterfly bench (the second flip looked for inside its own push), which does not change its
-run time. The architecture's budget is
-30 minutes on 8 cores and 100 on 2; at 102 CPU minutes a 2-core machine would take about 55
-minutes if the benches kept both cores busy.
+minutes of wall-clock time and 102 minutes of CPU time in one run, and 20.3 and 112 minutes
+in the next, in which the macro bench at ss_cold hit its time-out of 20 minutes (now 30). The
+architecture's budget is 30 minutes on 8 cores and 100 on 2; at 112 CPU minutes a 2-core
+machine would take about an hour if the benches kept both cores busy.
 
 2 Benches at tt
 ===============
@@ -30,6 +29,7 @@ holdbias                                     0.1
 cell                                         0.1
 ============================================ =======
 
-The macro bench is the longest, within the plan's 10 minutes a corner. Its hold runs at ss_cold
-power up instead of solving an operating point, which adds little. The trim sweep of all five
+The macro bench is the longest. It stays within the plan's 10 minutes a corner at tt, but at
+ss_cold, where every hold run powers up instead of solving an operating point, it took 19
+minutes in one CI run and more than 20 in the next, over that budget. The trim sweep of all five
 corners (`make trim-codes`) took about 26 minutes in parallel and is not part of CI.

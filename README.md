@@ -47,11 +47,11 @@ every corner's figure, and the rows that fail are listed in signoff/pending with
 | Row | Figure | Limit | Run | Status |
 |---|---|---|---|---|
 | readback_tt | 0 wrong bits of 768 read (256 before hold, 512 after) at tt | 0 | macro | met |
-| readback | 0 at tt, ss_cold, ff_hot and fs_hot; no figure at sf_cold, where the wake-up run does not converge | 0 | macro | pending at sf_cold |
+| readback | 0 at tt, ff_hot and fs_hot, 0 at ss_cold where it finished; no figure at sf_cold, where the wake-up run does not converge | 0 | macro | pending |
 | read_access | 0.654 ns at tt, 1.136 ns worst (ss_cold) | 5 ns, extracted | column_read | met on the schematic; the column is not drawn yet |
 | leakage_ratio | 220 at tt, 118 at ff_hot, 572 at sf_cold, 7.9 at fs_hot; -90 at ss_cold | at least 3 | hold_leakage | missed at ss_cold, pending |
 | leakage_fast_hot | 0.110 nA per bit at ff_hot | 5 nA | hold_leakage | met |
-| hold_snm | mean minus 3 sigma of 30 samples: 31 mV at tt, 191 at ss_cold, 3 at ff_hot, 78 at sf_cold, 20 at fs_hot | 100 mV | butterfly | missed, pending |
+| hold_snm | mean minus 3 sigma of 30 samples: 31 mV at tt, 191 at ss_cold, 3 at ff_hot, 78 at sf_cold, 16 at fs_hot | 100 mV | butterfly | missed, pending |
 | supply_power | 0.128 mW at tt | 0.3 mW | power | met |
 | bias_current | 1.305 uA worst (ff_hot) | 2 uA | holdbias | met |
 | model_agreement | no model yet | 25% | none | pending |
@@ -76,7 +76,7 @@ corner) and hold_gmin (the gmin/10 change at tt and ss_cold).
 ## 3 Run times
 
 The macro bench takes 8 minutes at tt, the other benches between 0.1 and 1.5 minutes, and the
-whole CI run took 19.3 minutes on 8 cores; doc/runtimes.rst gives each bench.
+whole CI run took 19 to 20 minutes on 8 cores; doc/runtimes.rst gives each bench.
 
 ## 4 Use
 
