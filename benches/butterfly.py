@@ -31,7 +31,7 @@ RAMP_S = 100.0
 MAX_STEP_S = 0.5
 DRIFT_LIMIT_V = 0.005
 RAMP = "2n"
-ARRAY = ROOT / "netlist" / "critail_array.sp"
+TAIL = ROOT / "netlist" / "critail_tail.sp"
 
 
 def noisy_cell(netlist_text):
@@ -68,16 +68,6 @@ def noisy_cell(netlist_text):
     return "\n".join(lines)
 
 
-def row_tail():
-    """The row tail exactly as the array draws it, on row 0's nets."""
-    for line in ARRAY.read_text().splitlines():
-        if line.lower().startswith("xmg0 "):
-            fields = line.split()
-            fields[1:5] = ["vg", "hs", "0", "0"]
-            return " ".join(fields)
-    raise ValueError("no row tail xmg0 in the array netlist")
-
-
 def timeline(vdd):
     """The noise ramp as PWL points (s, V), and the two push windows."""
     vmax = vdd / 2
@@ -91,7 +81,7 @@ def deck(corner, code):
     pattern = readback.checkerboard(0) | 1
     points, _, push_zero = timeline(vdd)
     lines = ["* critail hold SNM, live row", f".include {corner['header']}",
-             f".include {corner['netlist']}", noisy_cell(corner["netlist"].read_text()),
+             f".include {corner['netlist']}", f".include {TAIL}", noisy_cell(corner["netlist"].read_text()),
              ".option num_threads=1 klu method=gear gmin=1e-17 abstol=1e-18",
              # the row's operating point does not converge at gmin 1e-17, so the
              # run starts from zero and ramps the supplies and controls up
@@ -111,7 +101,8 @@ def deck(corner, code):
         lines.append(f"r{name} {name} 0 {stimulus.SOURCE_OHMS}")
 
     lines += ["xbias code0 code1 code2 code3 hold hs vdd 0 critail_holdbias",
-              "xrow pa pb wen ren holdb wwl rwl vdd 0 critail_rowdrv", row_tail()]
+              "xrow pa pb wen ren holdb wwl rwl vdd 0 critail_rowdrv",
+              "xtail vg hs 0 critail_tail"]
     for column in range(CELLS):
         cell = "critail_bitcell_snm" if column == 0 else "critail_bitcell"
         extra = " nz" if column == 0 else ""

@@ -3,6 +3,7 @@
 * cell.sp    one row of two cells through the real periphery
 * ============================================================================
 
+.include netlist/critail_tail.sp
 .option num_threads=1
 
 * ---------------------------------------------------------------- supplies
@@ -45,7 +46,7 @@ xc1 wwl rwl wbl1 wblb1 rbl1 vg vdda 0 critail_bitcell
 * the dummy-read row: a cell of each state on idle write bitlines
 xd0 wwl2 rwl2 wbl0 wblb0 rbl0 vg vdda 0 critail_bitcell
 xd1 wwl2 rwl2 wbl1 wblb1 rbl1 vg vdda 0 critail_bitcell
-xmg vg vdd 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail vg vdd 0 critail_tail
 cd0 dout0 0 10f
 cd1 dout1 0 10f
 

@@ -27,7 +27,7 @@ SEED_END_NS = 7.0
 # VG may move this much over the second half of the settling time
 DRIFT_LIMIT_V = 0.005
 UPPER_LEVELS = ["netlist/critail.sp", "netlist/critail_decoder.sp", "netlist/critail_array.sp",
-                "netlist/critail_column.sp"]
+                "netlist/critail_column.sp", "netlist/critail_tail.sp"]
 
 
 # ---------------------------------------------------------------- deck

@@ -69,21 +69,19 @@ def check_log(text):
             raise SimulationError(f"ngspice: {stripped}")
 
 
-def run(deck_text, name, workdir, timeout_s=None):
+def run(deck_text, name, workdir):
     """Write DECK_TEXT as NAME.sp in WORKDIR, run ngspice in batch mode, return the log.
 
-    A time-out, a non-zero exit or a fatal line fails the run.
+    A non-zero exit or a fatal line fails the run; the sign-off command
+    bounds the bench's time.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=workdir,
-                              capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s") from None
+    done = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=workdir,
+                          capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:

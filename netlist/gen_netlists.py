@@ -2,7 +2,7 @@
 # ============================================================================
 # gen_netlists.py    types out the regular column and array netlists
 # ============================================================================
-"""Writes netlist/critail_column.sp and netlist/critail_array.sp.
+"""Writes netlist/critail_tail.sp, critail_column.sp and critail_array.sp.
 
 Run by `make netlist/critail_column.sp netlist/critail_array.sp`; the outputs
 are committed beside this script and say that they are generated.
@@ -66,13 +66,9 @@ def array():
     lines += ["", "* ---------------------------------------------------------------- write drivers"]
     for col in range(COLUMNS):
         lines.append(f"xwdrv{col} DIN{col} WDEN WBL{col} WBLB{col} VDDA VDD VSS critail_wdrv")
-    lines += ["", "* ---------------------------------------------------------------- row tails",
-              "* One tail a row, sized from hold: at W 2 L 0.5 the lowest retaining code falls",
-              "* inside the ladder at the cold corners and the row's 16 read stacks still pull VG",
-              "* only a few hundred mV in access."]
+    lines += ["", "* ---------------------------------------------------------------- row tails"]
     for row in range(ROWS):
-        lines.append(f"xmg{row} VG{row} HS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 "
-                     "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
+        lines.append(f"xmg{row} VG{row} HS VSS critail_tail")
     width = COLUMNS * CELL_WIDTH_UM
     lines += ["", "* ---------------------------------------------------------------- wire loads",
               "* control lines and HS cross the array's width"]
@@ -82,7 +78,20 @@ def array():
     return lines
 
 
+def tail():
+    lines = banner("critail_tail.sp", "the tail of one row")
+    lines += [".subckt critail_tail VG HS VSS",
+              "* Sized from hold: at W 2 L 0.5 the lowest retaining code falls inside the",
+              "* ladder at the cold corners, and the row's 16 read stacks still pull VG",
+              "* only a few hundred mV in access.",
+              "xmg VG HS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 "
+              "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0",
+              ".ends critail_tail", ""]
+    return lines
+
+
 def main():
+    (HERE / "critail_tail.sp").write_text("\n".join(tail()))
     (HERE / "critail_column.sp").write_text("\n".join(column()))
     (HERE / "critail_array.sp").write_text("\n".join(array()))
 

@@ -26,7 +26,7 @@ specification. Nothing is drawn yet, and the model and the trim controller do no
 
 Leaf cells are xschem schematics in cells/ (typed out by the generators in cells/gen/), and
 the upper levels are SPICE in netlist/ (critail_column.sp and critail_array.sp typed out by
-netlist/gen_netlists.py, critail_decoder.sp by netlist/gen_decoder.py, critail.sp written by
+netlist/gen_netlists.py with the row tail critail_tail.sp, critail_decoder.sp by netlist/gen_decoder.py, critail.sp written by
 hand). The macro's pins are those of section 3 of the critail architecture.
 
 The first cut departs from the plan in two places, each with a design note:
