@@ -5,7 +5,7 @@
 
 import sys
 
-from schematic import NFET, NFET_LVT, PFET_HVT, Schematic, by_place
+from schematic import NFET, NFET_LVT, PFET, Schematic, by_place
 
 PINS = [('ipin', 'WWL'), ('ipin', 'RWL'), ('iopin', 'WBL'), ('iopin', 'WBLB'), ('iopin', 'RBL'),
         ('iopin', 'VG'), ('iopin', 'VDDA'), ('iopin', 'VSS')]
@@ -13,9 +13,9 @@ PINS = [('ipin', 'WWL'), ('ipin', 'RWL'), ('iopin', 'WBL'), ('iopin', 'WBLB'), (
 # ---------------------------------------------------------------- devices
 DEVICES = [
     # name model     x     y     W     L     nf  drain   gate   source  body    note
-    ('M3', PFET_HVT, -300, -250, 0.42, 1,    1, 'Q',    'QB',  'VDDA', 'VDDA',
-     'long pull-up keeps the off-pfet share of the ungated leakage small'),
-    ('M4', PFET_HVT, 200,  -250, 0.42, 1,    1, 'QB',   'Q',   'VDDA', 'VDDA',
+    ('M3', PFET,     -300, -250, 0.42, 0.5,  1, 'Q',    'QB',  'VDDA', 'VDDA',
+     'pull-up for hold SNM at low cell supply; L 0.5 keeps its off leakage under 0.5% at fs_hot'),
+    ('M4', PFET,     200,  -250, 0.42, 0.5,  1, 'QB',   'Q',   'VDDA', 'VDDA',
      'same as M3'),
     ('M1', NFET_LVT, -300, -50,  3,    0.15, 2, 'Q',    'QB',  'VG',   'VSS',
      'wide lvt pull-down: its leakage is the part that the tail gates, so it must outweigh '
@@ -26,9 +26,8 @@ DEVICES = [
      'minimum write access, seven times weaker than M1 for the dummy read'),
     ('M6', NFET,     200,  150,  0.42, 0.15, 1, 'WBLB', 'WWL', 'QB',   'VSS',
      'same as M5'),
-    ('M7', PFET_HVT, 700,  -250, 0.42, 2,    1, 'A',    'QB',  'VDDA', 'VDDA',
-     "keeper only: holds A at vdda while QB is low, long to keep QB's load and its off "
-     "leakage small"),
+    ('M7', NFET,     700,  -250, 0.42, 0.5,  1, 'VDDA', 'RWL', 'A',    'VSS',
+     'read pull-up of A, on only in a read; long so that M8 wins a read of a stored 1'),
     ('M8', NFET_LVT, 700,  -50,  3,    0.15, 2, 'A',    'QB',  'VG',   'VSS',
      'read foot on VG, wide lvt like M1'),
     ('M9', NFET_LVT, 700,  150,  0.42, 0.15, 1, 'RBL',  'RWL', 'A',    'VSS',
