@@ -28,11 +28,14 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- schematics
-# The leaf-cell schematics are typed out by cells/gen. The committed .sch
-# files stay the source of the netlist build, so rerun this after changing a
-# generator and commit both.
+# The bit cell and the sense stage are drawn by hand. The other leaf-cell
+# schematics are typed out by cells/gen, and the committed .sch files stay
+# the source of the netlist build, so rerun this after changing a generator
+# and commit both.
+GENERATED := critail_predec critail_rowdrv critail_wdrv critail_holdbias critail_ctrl
+
 schematics:
-	for cell in $(CELLS); do $(PYTHON) cells/gen/$$cell.py || exit 1; done
+	for cell in $(GENERATED); do $(PYTHON) cells/gen/$$cell.py || exit 1; done
 
 # ---------------------------------------------------------------- main job
 macro: netlists

@@ -8,8 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["critail_bitcell", "critail_predec", "critail_rowdrv", "critail_sense",
-         "critail_wdrv", "critail_holdbias", "critail_ctrl"]
+CELLS = ["critail_predec", "critail_rowdrv", "critail_wdrv", "critail_holdbias", "critail_ctrl"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
