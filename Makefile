@@ -12,7 +12,7 @@ CELLS := critail_bitcell critail_predec critail_rowdrv critail_sense \
          critail_wdrv critail_holdbias critail_ctrl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics macro test signoff trim-codes clean
+.PHONY: all netlists schematics macro test signoff trim-codes curves clean
 all: netlists
 
 # ---------------------------------------------------------------- netlists
@@ -37,6 +37,38 @@ GENERATED := critail_predec critail_rowdrv critail_wdrv critail_holdbias critail
 schematics:
 	for cell in $(GENERATED); do $(PYTHON) cells/gen/$$cell.py || exit 1; done
 
+# ---------------------------------------------------------------- layout
+# Magic runs each script from the project root and writes build/layout. It
+# carries on after an unknown layer, so its log is checked as well as the
+# file. The column's LVS schematic is its netlist with the two leaf cells in
+# front.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(addprefix build/layout/,critail_bitcell.mag critail_sense.mag critail_column.mag)
+
+.PHONY: layout
+layout: $(LAYOUTS) build/layout/critail_column.spice
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@if grep -E '^(Unrecognized|Error)' build/layout/$*.log || ! grep -qs '^<< end >>' $@; then \
+	  echo "magic failed on $<, see build/layout/$*.log"; rm -f $@; exit 1; fi
+
+build/layout/critail_column.mag: build/layout/critail_bitcell.mag build/layout/critail_sense.mag
+
+build/layout/critail_column.spice: netlist/critail_column.sp build/cells/critail_bitcell.spice \
+                                   build/cells/critail_sense.spice
+	@mkdir -p build/layout
+	{ echo "* critail_column for LVS"; \
+	  cat build/cells/critail_bitcell.spice build/cells/critail_sense.spice netlist/critail_column.sp; } > $@
+	@if grep -qi '^c' $@; then echo "capacitors left in $@"; rm -f $@; exit 1; fi
+
+# The datasheet picture is committed: remake it after a change of the layout.
+PYTHON_EXE ?= python3
+doc/critail_column.png: layout/plot_column.py build/layout/critail_column.mag
+	$(PYTHON_EXE) layout/plot_column.py build/layout/critail_column.gds $@
+
 # ---------------------------------------------------------------- main job
 macro: netlists
 	signoff sim $(CONFIG) macro --corner tt
@@ -45,6 +77,12 @@ macro: netlists
 # Outside CI: the trim sweep of every corner, in parallel, takes 10 to 30 min.
 trim-codes: netlists
 	$(PYTHON) benches/trim_codes.py
+
+# ---------------------------------------------------------------- hold curves
+# Outside CI: VG, supply current and SNM against a continuous HS at every
+# corner, from which the hold-bias taps are placed (doc/curves).
+curves: netlists
+	$(PYTHON) benches/curves.py
 
 # ---------------------------------------------------------------- tests
 test: netlists

@@ -6,14 +6,17 @@
 
 The cell under test is the netlisted critail_bitcell with its cross-coupled
 gates fed through two ganged noise sources; the row's tail, 15 other cells,
-the hold-bias generator and the bitline periphery are the real ones. The row
-settles in hold, then the noise ramps slowly against the stored 1 until the
-cell flips, and on through zero against the stored 0 until it flips back,
-all in one transient and so with one mismatch draw. Prints snm_mv.
+the hold-bias generator and the bitline periphery are the real ones. Each
+stored state is pushed in a run of its own: the row settles in hold from the
+written state, then the noise ramps slowly against the cell under test. The
+SNM of a push is the noise at which the row loses its first bit, the cell
+under test's or a neighbour's, because a row in hold fails as a whole. Both
+runs of one sample share its mismatch draw. Prints snm_mv.
 
 A DC sweep of the noise was tried first: at gmin 1e-17 most of its points
 needed gmin stepping, which throws the tracked state away.
 """
+import os
 import re
 import sys
 from pathlib import Path
@@ -21,25 +24,30 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import readback, snm, spice, stimulus, trimcodes  # noqa: E402
+from measure import curves, readback, snm, spice, stimulus, trimcodes  # noqa: E402
 
 CELLS = 16
-# VG settles in seconds at the cold corners; the noise then ramps at vdd/200
-# per second, slow against the cell's own time constant
+# VG settles in seconds at the cold corners; the noise then ramps at
+# vdd/2000 per second, slow against VG's own time constant. A step of 5 s
+# moves the noise by vdd/400; at four times that, neighbours appeared to go
+# first and the SNM read 6 mV low at tt.
 SETTLE_S = 100.0
-RAMP_S = 100.0
-MAX_STEP_S = 0.5
+RAMP_S = 600.0
+MAX_STEP_S = 5.0
 DRIFT_LIMIT_V = 0.005
 RAMP = "2n"
 TAIL = ROOT / "netlist" / "critail_tail.sp"
 
 
 def noisy_cell(netlist_text):
-    """critail_bitcell with the gates of M1 to M4 behind the noise sources.
+    """critail_bitcell with the gates of its cross-coupled pair behind the noise.
 
-    M1 and M3 read QB through QBN = QB + vn, M2 and M4 read Q through
-    QN = Q - vn, so a positive vn pushes a stored 0 (Q high) towards a flip
-    and a negative one pushes a stored 1.
+    The pair's devices are found by their nets, so that the schematic and the
+    extracted cell (renumbered, fingers apart) both serve: every MOS with its
+    gate on Q or QB and its channel between Q, QB, VG and VDDA. Those on QB
+    read QBN = QB + vn and those on Q read QN = Q - vn, so a positive vn
+    pushes a stored 0 (Q high) towards a flip and a negative one pushes a
+    stored 1. The read foot M8 keeps reading QB itself.
     """
     match = re.search(r"^\.subckt critail_bitcell (.*?)$(.*?)^\.ends.*?$", netlist_text,
                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -47,19 +55,18 @@ def noisy_cell(netlist_text):
         raise ValueError("critail_bitcell is not in the netlist")
     ports, body = match.group(1).split(), match.group(2)
     lines = [f".subckt critail_bitcell_snm {' '.join(ports)} NZ"]
-    changed = 0
-    gates = {"xm1": ("qb", "QBN"), "xm3": ("qb", "QBN"), "xm2": ("q", "QN"), "xm4": ("q", "QN")}
+    pair = {"q", "qb", "vg", "vdda"}
+    moved = []
     for line in body.strip().splitlines():
         fields = line.split()
-        if fields and fields[0].lower() in gates:
-            gate, noisy = gates[fields[0].lower()]
-            if fields[2].lower() != gate:
-                raise ValueError(f"unexpected gate net in: {line}")
-            fields[2] = noisy
-            changed += 1
+        if len(fields) > 5 and fields[0].lower().startswith("x") and "__" in fields[5]:
+            drain, gate, source = (net.lower() for net in fields[1:4])
+            if gate in ("q", "qb") and {drain, source} <= pair:
+                fields[2] = "QBN" if gate == "qb" else "QN"
+                moved.append((gate, "pfet" in fields[5].lower()))
         lines.append(" ".join(fields))
-    if changed != 4:
-        raise ValueError("critail_bitcell no longer has M1 to M4 on Q and QB")
+    if {(gate, p) for gate, p in moved} != {("q", True), ("q", False), ("qb", True), ("qb", False)}:
+        raise ValueError("critail_bitcell has no cross-coupled pair on Q and QB")
     # Each noise source is a Norton pair: a current of vn/1 MOhm across
     # 1 MOhm, because a voltage source's branch current into a gate never
     # converged at abstol 1e-18.
@@ -68,18 +75,40 @@ def noisy_cell(netlist_text):
     return "\n".join(lines)
 
 
-def timeline(vdd):
-    """The noise ramp as PWL points (s, V), and the two push windows."""
-    vmax = vdd / 2
-    first = SETTLE_S + RAMP_S
-    points = [(0.0, 0.0), (SETTLE_S, 0.0), (first, -vmax), (first + 2 * RAMP_S, vmax)]
-    return points, (SETTLE_S, first), (first + RAMP_S, first + 2 * RAMP_S)
+def row_pattern(stored):
+    """The row's word: a checkerboard with the cell under test (column 0) at STORED."""
+    word = readback.checkerboard(0)
+    return word | 1 if stored else word & ~1
 
 
-def deck(corner, code):
+def timeline(vdd, stored):
+    """The noise ramp as PWL points (s, V) and the push window.
+
+    A stored 1 is pushed by a falling vn, a stored 0 by a rising one.
+    """
+    vmax = 0.3 * vdd
+    end = SETTLE_S + RAMP_S
+    points = [(0.0, 0.0), (SETTLE_S, 0.0), (end, -vmax if stored else vmax)]
+    return points, (SETTLE_S, end)
+
+
+def hold_bias(corner, code):
+    """Lines that set HS: the generator at CODE, or the bench's own level.
+
+    SIGNOFF_HS_FRACTION, set only by the curve runs outside CI, replaces the
+    generator by a source at that fraction of vdd behind the source resistance.
+    """
+    fraction = os.environ.get("SIGNOFF_HS_FRACTION")
+    if fraction is None:
+        return ["xbias code0 code1 code2 code3 hold hs vdd 0 critail_holdbias"]
+    current = float(fraction) * corner["vdd"] / stimulus.SOURCE_OHMS
+    return [f"ihs 0 hs pwl(0 0 {RAMP} {current:.6g})", f"rhs hs 0 {stimulus.SOURCE_OHMS}"]
+
+
+def deck(corner, code, stored):
     vdd = corner["vdd"]
-    pattern = readback.checkerboard(0) | 1
-    points, _, push_zero = timeline(vdd)
+    pattern = row_pattern(stored)
+    points, _ = timeline(vdd, stored)
     lines = ["* critail hold SNM, live row", f".include {corner['header']}",
              f".include {corner['netlist']}", f".include {TAIL}", noisy_cell(corner["netlist"].read_text()),
              ".option num_threads=1 klu method=gear gmin=1e-17 abstol=1e-18",
@@ -100,8 +129,8 @@ def deck(corner, code):
         lines.append(f"i{name} 0 {name} pwl(0 0 {RAMP} {current:.6g})")
         lines.append(f"r{name} {name} 0 {stimulus.SOURCE_OHMS}")
 
-    lines += ["xbias code0 code1 code2 code3 hold hs vdd 0 critail_holdbias",
-              "xrow pa pb wen ren holdb wwl rwl vdd 0 critail_rowdrv",
+    lines += hold_bias(corner, code)
+    lines += ["xrow pa pb wen ren holdb wwl rwl vdd 0 critail_rowdrv",
               "xtail vg hs 0 critail_tail"]
     for column in range(CELLS):
         cell = "critail_bitcell_snm" if column == 0 else "critail_bitcell"
@@ -118,45 +147,57 @@ def deck(corner, code):
         node = f"xc{column}.qb" if (pattern >> column) & 1 else f"xc{column}.q"
         lines.append(f"bseed{column} {node} 0 i=1e-3*v(seed)*(v({node})-v(vdda))")
 
+    storage = " ".join(f"v(xc{column}.q) v(xc{column}.qb)" for column in range(CELLS))
     end = points[-1][0]
-    lines += [".save v(xc0.q) v(xc0.qb) v(vg)",
-              f".tran 1n {end:g} 0 {MAX_STEP_S:g} uic",
-              f".meas tran vg_half find v(vg) at={SETTLE_S / 2:g}",
-              f".meas tran vg_settled find v(vg) at={SETTLE_S:g}",
-              f".meas tran held_qb find v(xc0.qb) at={SETTLE_S:g}",
-              f".meas tran held_q find v(xc0.q) at={SETTLE_S:g}",
-              f".meas tran cross_one when v(xc0.qb)=v(xc0.q) td={SETTLE_S:g} cross=1",
-              f".meas tran flipped_qb find v(xc0.qb) at={push_zero[0]:g}",
-              f".meas tran flipped_q find v(xc0.q) at={push_zero[0]:g}",
-              # the flip back is looked for inside its own push only, because a
-              # cell can cross twice while it flips
-              f".meas tran cross_zero when v(xc0.qb)=v(xc0.q) td={push_zero[0]:g} cross=1",
-              ".end"]
+    lines += [f".tran 1n {end:g} 0 {MAX_STEP_S:g} uic",
+              ".control", "run",
+              f"wrdata butterfly_{stored}.txt v(nz) v(vg) v(hs) {storage}",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def push(corner, code, stored):
+    """SNM (V) of one push, the first cell lost (0 is the cell under test),
+    VG and HS settled in hold."""
+    name = f"butterfly_{stored}"
+    spice.run(deck(corner, code, stored), name, corner["dir"])
+    rows = curves.read_wrdata(corner["dir"] / f"{name}.txt", 3 + 2 * CELLS)
+    pattern = row_pattern(stored)
+    times = [row[0] for row in rows]
+    differences = []
+    for column in range(CELLS):
+        q = [row[4 + 2 * column] for row in rows]
+        qb = [row[5 + 2 * column] for row in rows]
+        sign = 1 if (pattern >> column) & 1 else -1
+        differences.append([sign * (b - a) for a, b in zip(q, qb)])
+
+    half = curves.sample(rows, SETTLE_S / 2)[2]
+    settled = curves.sample(rows, SETTLE_S)[2]
+    if abs(settled - half) > DRIFT_LIMIT_V:
+        raise spice.SimulationError(f"VG still moved {abs(settled - half) * 1e3:.1f} mV late in hold")
+    loss = snm.first_loss(times, differences, SETTLE_S)
+    if loss is None:
+        raise spice.SimulationError(f"no cell flipped under {corner['vdd'] / 2:g} V of noise")
+    time, cell = loss
+    points, window = timeline(corner["vdd"], stored)
+    noise = snm.flip_snm(points, time, window)
+    return noise, cell, settled, curves.sample(rows, SETTLE_S)[3]
 
 
 def main():
     corner = spice.corner()
     code = trimcodes.code_for(corner["name"])
-    log = spice.run(deck(corner, code), "butterfly", corner["dir"])
-    values = spice.read_values(log)
-    half, settled, high, low = spice.require(values, ["vg_half", "vg_settled", "held_qb",
-                                                      "held_q"])
-    if abs(settled - half) > DRIFT_LIMIT_V:
-        raise spice.SimulationError(f"VG still moved {abs(settled - half) * 1e3:.1f} mV late in hold")
-    if high <= low:
-        raise spice.SimulationError("the cell under test lost its stored 1 before the noise rose")
-    cross_one, cross_zero, qb, q = spice.require(
-        values, ["cross_one", "cross_zero", "flipped_qb", "flipped_q"])
-    if qb >= q:
-        raise spice.SimulationError("the cell under test does not store 0 before the second push")
-    points, push_one, push_zero = timeline(corner["vdd"])
-    one = snm.flip_snm(points, cross_one, push_one)
-    zero = snm.flip_snm(points, cross_zero, push_zero)
+    one, cell_one, vg_one, hs = push(corner, code, 1)
+    zero, cell_zero, vg_zero, _ = push(corner, code, 0)
     print(f"trim_code = {code}")
-    print(f"vg_hold_v = {settled:.4g}")
+    print(f"hs_hold_v = {hs:.4g}")
+    print(f"vg_hold_v = {max(vg_one, vg_zero):.4g}")
+    print(f"cell_supply_v = {corner['vdd'] - max(vg_one, vg_zero):.4g}")
     print(f"snm_one_mv = {one * 1e3:.4g}")
     print(f"snm_zero_mv = {zero * 1e3:.4g}")
+    # 0 when the cell under test went first, else the neighbour's column
+    print(f"first_lost_one = {cell_one}")
+    print(f"first_lost_zero = {cell_zero}")
     print(f"snm_mv = {snm.cell_snm(one, zero) * 1e3:.4g}")
 
 

@@ -4,10 +4,13 @@
 # ============================================================================
 """Command bench: prints ratio, trimmed_na and the ungated leakage's shares.
 
-The array holds the checkerboard at the trimmed code and at code 15, each
-entered from the written state and settled as in the macro bench. Leakage
-per bit is I(vdda) over 256 once VG has settled, so it includes every device
-that holds a bitline high. A cell that lost its state voids the figure.
+The array holds the checkerboard with HS from the hold-bias generator, at the
+trimmed code and at code 15, each entered from the written state and settled
+for 100 s. Leakage per bit is I(vdda) over 256 once VG has settled, so it
+includes every device that holds a bitline high. Every source's current and
+their sum are printed, because a supply current near a picoamp in total can
+only be believed when the other sources account for the rest. A cell that
+lost its state voids the figure.
 """
 import re
 import sys
@@ -18,10 +21,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import holdop, readback, spice, stimulus, trimcodes  # noqa: E402
-import macro  # noqa: E402
+import holdarray  # noqa: E402
 
-ROWS = 16
-BITS = 256
+ROWS = holdarray.ROWS
+BITS = holdarray.ROWS * holdarray.COLUMNS
+SETTLE_S = 100.0
+# VG may move this much over the second half of the settling time
+DRIFT_LIMIT_V = 0.005
 
 
 def cell_devices(netlist_text):
@@ -45,17 +51,56 @@ def array_devices(netlist_text):
     devices = []
     for instance, model, kind in cell_devices(netlist_text):
         for row in range(ROWS):
-            for column in range(stimulus.WIDTH):
-                path = f"xdut.xarr.xcol{column}.xbit{row}.{instance}"
+            for column in range(holdarray.COLUMNS):
+                path = f"xarr.xcol{column}.xbit{row}.{instance}"
                 devices.append((f"m.{path}.msky130_fd_pr__{model}", kind))
     return devices
 
 
-def leakage(corner, code, pattern, name, gmin=macro.GMIN, control=()):
-    """Settled hold leakage per bit (A), pattern errors, values and log."""
-    current, words, _, values, log = macro.settle_run(corner, code, name, pattern, gmin=gmin,
-                                                      control=control)
-    return current / BITS, macro.bit_difference(words, pattern), values, log
+def source_lines(corner, code, at):
+    """Each source's current at AT seconds, in A, as source_NAME measures.
+
+    A pin's current is its Norton source's less what its resistor carries,
+    formed inside ngspice so that no digits are lost to the printout. It is
+    a node voltage of one volt per ampere, unscaled, because a scaled copy
+    stalled the time step while the supplies ramped up.
+    """
+    vdd = corner["vdd"]
+    ohms = stimulus.SOURCE_OHMS
+    lines = [f".meas tran source_vdda find i(vvdda) at={at:g}",
+             f".meas tran source_vdd find i(vvdd) at={at:g}"]
+    pins = []
+    for name, level in holdarray.ties(code).items():
+        lines.append(f"bpin_{name} pin_{name} 0 v={level * vdd / ohms:.12g}-v({name})/{ohms}")
+        pins.append(f"v(pin_{name})")
+    lines.append("bpins pins 0 v=" + "+".join(pins[:8]))
+    for start in range(8, len(pins), 8):
+        lines[-1] += "\n+ +" + "+".join(pins[start:start + 8])
+    lines.append(f".meas tran source_pins find v(pins) at={at:g}")
+    return lines
+
+
+def settle(corner, code, pattern, name, gmin=holdarray.GMIN, control=(), sources=False):
+    """Settled leakage per bit (A), lost cells, VG drift (V), values and log."""
+    extra = source_lines(corner, code, SETTLE_S) if sources else []
+    measures = [f".meas tran ihold find i(vvdda) at={SETTLE_S:g}",
+                f".meas tran lost find v(lost) at={SETTLE_S:g}"]
+    for row in range(ROWS):
+        for label, at in (("vghalf", SETTLE_S / 2), ("vgend", SETTLE_S)):
+            measures.append(f".meas tran {label}{row} find v(xarr.vg{row}) at={at:g}")
+    text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S, gmin=gmin,
+                          saves=["v(pins)"] if sources else (), control=control)
+    text = text.replace("\n.end\n", "\n" + "\n".join(extra + measures) + "\n.end\n")
+    log = spice.run(text, name, corner["dir"])
+    values = spice.read_values(log)
+    current = -spice.require(values, ["ihold"])[0]
+    lost = round(spice.require(values, ["lost"])[0])
+    drift = max(abs(a - b) for a, b in zip(
+        spice.require(values, [f"vghalf{row}" for row in range(ROWS)]),
+        spice.require(values, [f"vgend{row}" for row in range(ROWS)])))
+    if drift > DRIFT_LIMIT_V:
+        raise spice.SimulationError(f"{name}: VG still moved {drift * 1e3:.1f} mV late in hold")
+    return current / BITS, lost, drift, values, log
 
 
 def main():
@@ -64,26 +109,40 @@ def main():
     pattern = [readback.checkerboard(row) for row in range(ROWS)]
     devices = array_devices(corner["netlist"].read_text())
 
-    trimmed, errors_trimmed, _, trimmed_log = leakage(
-        corner, code, pattern, "hold_trimmed", control=holdop.floor_lines())
-    ungated, errors_ungated, values, _ = leakage(
+    trimmed, lost_trimmed, drift, sources, trimmed_log = settle(
+        corner, code, pattern, "hold_trimmed", control=holdop.floor_lines(), sources=True)
+    ungated, lost_ungated, _, values, _ = settle(
         corner, 15, pattern, "hold_ungated", control=holdop.device_lines(devices))
-    tenth, errors_tenth, _, _ = leakage(corner, code, pattern, "hold_trimmed_tenth_gmin",
-                                        gmin=macro.GMIN / 10)
+    tenth, lost_tenth, _, _, _ = settle(corner, code, pattern, "hold_trimmed_tenth_gmin",
+                                       gmin=holdarray.GMIN / 10)
 
-    errors = errors_trimmed + errors_ungated + errors_tenth
-    print(f"pattern_errors = {errors}")
-    if errors:
+    lost = lost_trimmed + lost_ungated + lost_tenth
+    print(f"pattern_errors = {lost}")
+    if lost:
         # a flipped cell leaks differently, so the figure would mean nothing
-        raise spice.SimulationError(f"{errors} cells lost the checkerboard in hold")
+        raise spice.SimulationError(f"{lost} cells lost the checkerboard in hold")
+
+    # a voltage source's current runs into its + node, so a supply's is negated
+    vdda, vdd, pins = spice.require(sources, ["source_vdda", "source_vdd", "source_pins"])
+    vdda, vdd, pins = -1e12 * vdda, -1e12 * vdd, 1e12 * pins
+    print(f"trim_code = {code}")
+    print(f"vg_drift_mv = {drift * 1e3:.4g}")
+    print(f"source_vdda_pa = {vdda:.6g}")
+    print(f"source_vdd_pa = {vdd:.6g}")
+    print(f"source_pins_pa = {pins:.6g}")
+    print(f"source_sum_pa = {vdda + vdd + pins:.6g}")
+    # gmin times every junction voltage bounds what the simulator adds, so a
+    # trimmed current under it is not resolved and gives no figure
+    floor = holdop.read_floor(trimmed_log, holdarray.GMIN) / BITS
+    print(f"gmin_floor_na = {floor * 1e9:.6g}")
+    if trimmed <= floor:
+        raise spice.SimulationError(f"the trimmed supply current, {trimmed * BITS:.3g} A in "
+                                    f"total, is not above the gmin floor of {floor * BITS:.3g} A")
 
     pmos, nmos = holdop.off_shares(values, devices, corner["vdd"])
-    floor = holdop.read_floor(trimmed_log, macro.GMIN) / BITS
-    print(f"trim_code = {code}")
     print(f"ungated_na = {ungated * 1e9:.6g}")
     print(f"pmos_share_pct = {100 * pmos / (ungated * BITS):.4g}")
     print(f"nmos_share_pct = {100 * nmos / (ungated * BITS):.4g}")
-    print(f"gmin_floor_na = {floor * 1e9:.6g}")
     print(f"gmin_change_pct = {100 * abs(tenth - trimmed) / abs(trimmed):.4g}")
     print(f"trimmed_na = {trimmed * 1e9:.6g}")
     print(f"ratio = {ungated / trimmed:.6g}")

@@ -53,7 +53,7 @@ def read_floor(text, gmin):
     return gmin * junction_volts(text)
 
 
-def device_lines(devices, params=("id", "vgs")):
+def device_lines(devices, params=("id", "vgs", "vds")):
     """print lines for PARAMS of each (vector name, kind) in DEVICES."""
     return [f"print @{name}[{param}]" for name, _ in devices for param in params]
 
@@ -62,16 +62,25 @@ def off_shares(values, devices, vdd):
     """Channel currents of the off devices among DEVICES, pfets and nfets apart.
 
     DEVICES lists (vector name, 'p' or 'n'); VALUES holds what device_lines
-    printed. A MOS is off when its |vgs| is below a third of vdd.
+    printed. A MOS is off when its gate is within a third of vdd of the
+    terminal that acts as its source, the lower one for an nfet and the
+    higher one for a pfet. An extracted netlist names either terminal first,
+    so vgs alone does not tell.
     """
     pmos = nmos = 0.0
     for name, kind in devices:
         try:
             current = values[f"@{name}[id]".lower()]
-            gate = values[f"@{name}[vgs]".lower()]
+            gate_source = values[f"@{name}[vgs]".lower()]
+            drain_source = values[f"@{name}[vds]".lower()]
         except KeyError:
             raise ValueError(f"no operating point printed for {name}") from None
-        if abs(gate) >= vdd / 3:
+        gate_drain = gate_source - drain_source
+        if kind == "p":
+            drive = max(-gate_source, -gate_drain)
+        else:
+            drive = max(gate_source, gate_drain)
+        if drive >= vdd / 3:
             continue
         if kind == "p":
             pmos += abs(current)

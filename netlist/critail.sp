@@ -27,8 +27,8 @@ xarr WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 W
 + WDEN PCHB LE LEB VDDA VDD VSS critail_array
 
 * ---------------------------------------------------------------- wire loads
-* enables and HOLDB run along the decoder's 48 um height
-cwwen  WEN   VSS 7.2f
-cwren  REN   VSS 7.2f
-cwholdb HOLDB VSS 7.2f
+* enables and HOLDB run along the decoder's 83 um height (16 drawn rows)
+cwwen   WEN   VSS 12.4f
+cwren   REN   VSS 12.4f
+cwholdb HOLDB VSS 12.4f
 .ends critail

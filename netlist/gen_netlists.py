@@ -12,10 +12,12 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# estimated wire loads, 0.15 fF/um over a cell pitch of 5 um by 3 um
+# Estimated wire loads, 0.15 fF/um, on the nets that no drawn cell carries.
+# The bit cell and the sense stage are drawn, so the column's bitlines and
+# row wires and the sense stage's rails come with their extraction.
 WIRE_FF_PER_UM = 0.15
-CELL_WIDTH_UM = 5.0
-CELL_HEIGHT_UM = 3.0
+CELL_WIDTH_UM = 2.58
+CELL_HEIGHT_UM = 5.185
 
 HERE = Path(__file__).resolve().parent
 
@@ -42,15 +44,7 @@ def column():
     for row in range(ROWS):
         lines.append(f"xbit{row} WWL{row} RWL{row} WBL WBLB RBL VG{row} VDDA VSS critail_bitcell")
     lines += ["", "* ---------------------------------------------------------------- sense",
-              "xsense RBL PCHB LE LEB DOUT VDDA VDD VSS critail_sense",
-              "", "* ---------------------------------------------------------------- wire loads",
-              "* bitlines run the column's height, row wires cross one cell width"]
-    height = ROWS * CELL_HEIGHT_UM
-    for net in ("WBL", "WBLB", "RBL"):
-        lines.append(f"cw{net.lower()} {net} VSS {ff(height)}")
-    for row in range(ROWS):
-        for net in ("WWL", "RWL", "VG"):
-            lines.append(f"cw{net.lower()}{row} {net}{row} VSS {ff(CELL_WIDTH_UM)}")
+              "xsense RBL PCHB LE LEB DOUT VDDA VDD VSS critail_sense"]
     lines += [".ends critail_column", ""]
     return lines
 
@@ -71,8 +65,8 @@ def array():
         lines.append(f"xmg{row} VG{row} HS VSS critail_tail")
     width = COLUMNS * CELL_WIDTH_UM
     lines += ["", "* ---------------------------------------------------------------- wire loads",
-              "* control lines and HS cross the array's width"]
-    for net in ("HS", "WDEN", "PCHB", "LE", "LEB"):
+              "* HS and the write enable cross the array's width outside the drawn cells"]
+    for net in ("HS", "WDEN"):
         lines.append(f"cw{net.lower()} {net} VSS {ff(width)}")
     lines += [".ends critail_array", ""]
     return lines

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import holdop, readback, snm, spice, trim, trimcodes  # noqa: E402
+from measure import curves, holdop, readback, snm, spice, trim, trimcodes  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -180,14 +180,30 @@ def test_off_shares_split_pfets_from_nfets():
                ("m.c.msky130_fd_pr__nfet_01v8", "n")]
     values = {"@m.a.msky130_fd_pr__pfet_01v8_hvt[id]": -3e-12,
               "@m.a.msky130_fd_pr__pfet_01v8_hvt[vgs]": 0.0,
+              "@m.a.msky130_fd_pr__pfet_01v8_hvt[vds]": -1.8,
               "@m.b.msky130_fd_pr__nfet_01v8[id]": 5e-12, "@m.b.msky130_fd_pr__nfet_01v8[vgs]": 0.0,
-              "@m.c.msky130_fd_pr__nfet_01v8[id]": 1e-4, "@m.c.msky130_fd_pr__nfet_01v8[vgs]": 1.8}
+              "@m.b.msky130_fd_pr__nfet_01v8[vds]": 1.8,
+              "@m.c.msky130_fd_pr__nfet_01v8[id]": 1e-4, "@m.c.msky130_fd_pr__nfet_01v8[vgs]": 1.8,
+              "@m.c.msky130_fd_pr__nfet_01v8[vds]": 0.1}
     pmos, nmos = holdop.off_shares(values, devices, 1.8)
     assert pmos == pytest.approx(3e-12)
     assert nmos == pytest.approx(5e-12)
     del values["@m.b.msky130_fd_pr__nfet_01v8[vgs]"]
     with pytest.raises(ValueError):
         holdop.off_shares(values, devices, 1.8)
+
+
+def test_off_shares_take_the_source_from_either_terminal():
+    # an off nfet listed drain last: vgs -1.8 against its high terminal, 0 against the low one
+    devices = [("m.d.msky130_fd_pr__nfet_01v8", "n"), ("m.e.msky130_fd_pr__pfet_01v8", "p")]
+    values = {"@m.d.msky130_fd_pr__nfet_01v8[id]": -2e-12, "@m.d.msky130_fd_pr__nfet_01v8[vgs]": -1.8,
+              "@m.d.msky130_fd_pr__nfet_01v8[vds]": -1.8,
+              # an on pfet listed with its source at the low end
+              "@m.e.msky130_fd_pr__pfet_01v8[id]": 1e-5, "@m.e.msky130_fd_pr__pfet_01v8[vgs]": 0.0,
+              "@m.e.msky130_fd_pr__pfet_01v8[vds]": 1.8}
+    pmos, nmos = holdop.off_shares(values, devices, 1.8)
+    assert nmos == pytest.approx(2e-12)
+    assert pmos == 0.0
 
 
 # ---------------------------------------------------------------- trim codes
@@ -233,3 +249,75 @@ def test_norton_driver_gives_the_level_across_the_source_resistance():
     assert "ihold 0 hold pwl(0n 0.0018)" in lines
     assert "icode1 0 code1 pwl(0n 0)" in lines
     assert f"rhold hold 0 {stimulus.SOURCE_OHMS}" in lines
+
+
+# ---------------------------------------------------------------- row loss
+TIMES = [0.0, 10.0, 20.0, 30.0, 40.0]
+
+
+def test_first_loss_finds_the_cell_under_test():
+    # cell 0 falls through a quarter of 0.8 V between 20 and 30 s
+    differences = [[0.8, 0.8, 0.6, -0.8, -0.8], [0.7, 0.7, 0.7, 0.7, 0.7]]
+    time, cell = snm.first_loss(TIMES, differences, 10.0)
+    assert cell == 0
+    assert time == pytest.approx(20.0 + 10.0 * (0.6 - 0.2) / 1.4)
+
+
+def test_first_loss_takes_the_earlier_cell_in_either_order():
+    early = [0.8, 0.8, 0.1, 0.0, 0.0]
+    late = [0.8, 0.8, 0.8, -0.8, -0.8]
+    assert snm.first_loss(TIMES, [late, early], 10.0)[1] == 1
+    assert snm.first_loss(TIMES, [early, late], 10.0)[1] == 0
+
+
+def test_collapsed_neighbour_counts_without_crossing():
+    # both nodes settle near VG: the difference falls to 0.05 V and never crosses
+    collapsed = [0.8, 0.8, 0.05, 0.05, 0.05]
+    assert snm.first_loss(TIMES, [[0.8] * 5, collapsed], 10.0)[1] == 1
+
+
+def test_first_loss_none_and_bad_inputs():
+    assert snm.first_loss(TIMES, [[0.8] * 5, [0.7] * 5], 10.0) is None
+    with pytest.raises(ValueError):
+        snm.first_loss(TIMES, [[0.8] * 4], 10.0)
+    with pytest.raises(ValueError):
+        snm.first_loss(TIMES, [[0.8, -0.8, -0.8, -0.8, -0.8]], 10.0)
+    with pytest.raises(ValueError):
+        snm.first_loss(TIMES, [[0.8] * 5], 50.0)
+
+
+# ---------------------------------------------------------------- curves
+def test_wrdata_rows_and_staircase(tmp_path):
+    table = tmp_path / "run.txt"
+    # two vectors, each with its own time column; HS steps at 100 s
+    lines = []
+    for time, level, vg in [(0, 0.5, 0.1), (95, 0.5, 0.2), (103, 0.4, 0.3), (150, 0.4, 0.5),
+                            (195, 0.4, 0.6)]:
+        lines.append(f"{time} {level} {time} {vg}")
+    table.write_text("\n".join(lines) + "\n")
+    rows = curves.read_wrdata(table, 2)
+    assert rows[1] == [95.0, 0.5, 0.2]
+    # a sample 6 s before each stair's end stays inside the stair
+    ends = curves.stair_ends(rows, 100.0, 2, 6.0)
+    assert ends[0][1] == pytest.approx(0.5)
+    assert ends[1][1] == pytest.approx(0.4)
+    assert ends[1][2] == pytest.approx(0.5 + 0.1 * 44 / 45)
+    assert curves.stair_drift(rows, 100.0, 1, 2, 6.0) == pytest.approx(0.1 * 44 / 45)
+
+
+def test_wrdata_refuses_garbled_tables(tmp_path):
+    table = tmp_path / "run.txt"
+    table.write_text("0 1 0 2\n1 1 1\n")
+    with pytest.raises(ValueError):
+        curves.read_wrdata(table, 2)
+    table.write_text("0 1 0 2\n1 1 2 2\n")
+    with pytest.raises(ValueError):
+        curves.read_wrdata(table, 2)
+    table.write_text("0 1 0 2\n1 x 1 2\n")
+    with pytest.raises(ValueError):
+        curves.read_wrdata(table, 2)
+    table.write_text("0 1 0 2\n")
+    with pytest.raises(ValueError):
+        curves.read_wrdata(table, 2)
+    with pytest.raises(ValueError):
+        curves.sample([[0.0, 1.0], [1.0, 1.0]], 2.0)
