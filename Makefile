@@ -12,7 +12,7 @@ CELLS := critail_bitcell critail_predec critail_rowdrv critail_sense \
          critail_wdrv critail_holdbias critail_ctrl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics macro test signoff trim-codes curves clean
+.PHONY: all netlists schematics macro test signoff trim-codes curves crossings clean
 all: netlists
 
 # ---------------------------------------------------------------- netlists
@@ -83,6 +83,13 @@ trim-codes: netlists
 # corner, from which the hold-bias taps are placed (doc/curves).
 curves: netlists
 	$(PYTHON) benches/curves.py
+
+# ---------------------------------------------------------------- crossings
+# Outside CI: the block benches once at the crossings between the locked
+# corners (doc/crossings.rst). `$(PYTHON) benches/crossings.py --codes` runs
+# the macro at other corners' codes.
+crossings: netlists layout
+	$(PYTHON) benches/crossings.py
 
 # ---------------------------------------------------------------- tests
 test: netlists

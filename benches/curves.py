@@ -80,9 +80,12 @@ def snm_table(corner):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(len(CORNERS)) as pool:
-        holds = list(pool.map(hold_table, CORNERS))
-        snms = list(pool.map(snm_table, CORNERS))
+    # the hold curves take longest, so the SNM points share one worker
+    with ThreadPoolExecutor(len(CORNERS) + 1) as pool:
+        hold_jobs = [pool.submit(hold_table, corner) for corner in CORNERS]
+        snm_jobs = [pool.submit(snm_table, corner) for corner in CORNERS]
+        holds = [job.result() for job in hold_jobs]
+        snms = [job.result() for job in snm_jobs]
     failed = False
     for corner, figures, why in holds:
         if figures is None:

@@ -23,9 +23,9 @@ ROWS = holdarray.ROWS
 COLUMNS = holdarray.COLUMNS
 STAIR_S = 100.0
 SAMPLE_BEFORE_S = 1.2 * holdarray.MAX_STEP_S
-# HS from 0.30 vdd down to 0 in steps of vdd/400
-TOP_FRACTION = 0.30
-STEPS = 120
+# HS from 0.25 vdd down to 0 in steps of vdd/400
+TOP_FRACTION = 0.25
+STEPS = 100
 
 
 def fractions():

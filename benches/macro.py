@@ -3,6 +3,8 @@
 # macro.py    whole-macro write, trimmed hold and read-back
 # ============================================================================
 """Command bench: prints bit_errors and the checks of the hold state."""
+import os
+import random
 import sys
 from pathlib import Path
 
@@ -26,8 +28,40 @@ RAMP_NS = 2.0
 SEED_END_NS = 7.0
 # VG may move this much over the second half of the settling time
 DRIFT_LIMIT_V = 0.005
+# the restart's operating point must put every held node this close to its settled value
+RESTART_LIMIT_V = 0.001
+CELL_NODES = ("q", "qb", "a")
+RANDOM_SEED = 20240601
 UPPER_LEVELS = ["netlist/critail.sp", "netlist/critail_decoder.sp", "netlist/critail_array.sp",
                 "netlist/critail_column.sp", "netlist/critail_tail.sp"]
+
+
+# ---------------------------------------------------------------- data patterns
+def patterns(choice):
+    """The two words of every row that a run writes, the second the inverse of the first.
+
+    Pattern 0 is the checkerboard. Pattern 1 is a pseudo-random word per row
+    from a fixed seed, so that rows hold different numbers of ones.
+    """
+    if choice == 0:
+        first = [readback.checkerboard(row) for row in range(ROWS)]
+    elif choice == 1:
+        draw = random.Random(RANDOM_SEED)
+        first = [draw.getrandbits(stimulus.WIDTH) for _ in range(ROWS)]
+    else:
+        raise ValueError(f"data pattern {choice} does not exist (0 or 1)")
+    mask = (1 << stimulus.WIDTH) - 1
+    return first, [word ^ mask for word in first]
+
+
+def pattern_choice(environ=os.environ):
+    """The pattern that `--at pattern=N` sets, the checkerboard without it."""
+    return int(float(environ.get("SIGNOFF_PATTERN", "0")))
+
+
+def run_names(choice):
+    """Names of the runs of each pattern's two words."""
+    return [("checkerboard", "inverse"), ("random", "random_inverse")][choice]
 
 
 # ---------------------------------------------------------------- deck
@@ -54,46 +88,60 @@ def seed_lines(stored, power_up):
     return lines
 
 
-def state_measures(prefix, at_ns):
-    """Measures of every storage node at AT_NS, named PREFIX{row}_{column}_{node}."""
+def held_nodes():
+    """(label, node) of every cell's Q, QB and A and every row's VG."""
+    nodes = [(f"{row}_{column}_{node}", stimulus.cell_node(row, column, node))
+             for row in range(ROWS) for column in range(stimulus.WIDTH) for node in CELL_NODES]
+    nodes += [(f"vg{row}", vg_node(row)) for row in range(ROWS)]
+    return nodes
+
+
+def vg_node(row):
+    return f"xdut.xarr.vg{row}"
+
+
+def ic_lines(state):
+    """.ic lines that hold every node of STATE (label to volts) during the operating point."""
+    names = dict(held_nodes())
+    return [f".ic v({names[label]})={volts:.10g}" for label, volts in state.items()]
+
+
+def state_measures(prefix, at_ns, nodes=("q", "qb")):
+    """Measures of every cell's NODES at AT_NS, named PREFIX{row}_{column}_{node}."""
     lines = []
     for row in range(ROWS):
         for column in range(stimulus.WIDTH):
-            for node in ("q", "qb"):
+            for node in nodes:
                 lines.append(f".meas tran {prefix}{row}_{column}_{node} find "
                              f"v({stimulus.cell_node(row, column, node)}) at={at_ns:.15g}n")
     return lines
 
 
-def deck(corner, title, schedule, stored, hold, gmin=GMIN, probes=(), measures=(),
-         control=(), power_up=False, wake_ns=None):
-    """A transient of the whole macro over SCHEDULE, from the state STORED holds.
+def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(), measures=(),
+         control=(), power_up=False, state=None):
+    """A transient of the whole macro over SCHEDULE.
 
-    Reads are measured as r{index}_b{bit} and the state at the end as
+    It starts from the words STORED holds, seeded, or from the node voltages
+    of STATE, held by .ic while the operating point is solved. Reads are
+    measured as r{index}_b{bit} and the state at the end as
     s{row}_{column}_{node}. A run with HOLD settles hold, so it takes the
     tiny gmin and abstol that hold currents need, and long steps.
     """
     vdd = corner["vdd"]
     lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
-    # KLU halves the time of a run of the whole macro. Access runs keep
-    # ngspice's gmin and abstol, which converge faster.
-    if hold and wake_ns is None:
+    # KLU halves the time of a run of the whole macro
+    if hold:
         # gear, because trapezoidal steps of a second ring in the supply current
         lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol=1e-18")
-    elif hold:
-        # Coming out of steps of seconds into the wake-up edges failed with
-        # 'timestep too small' under gear, and under trapezoidal integration
-        # too unless breakpoints shrink the steps a decade at a time first.
-        lines.append(f".option num_threads=1 klu gmin={gmin:g} abstol=1e-18")
-        ticks = [0.0] + [wake_ns - 10.0 ** k for k in range(10, -1, -1)]
-        lines.append("vtick tick 0 pwl(" + " ".join(f"{t:.15g}n 0" for t in ticks) + ")")
-        lines.append("rtick tick 0 1meg")
     else:
         lines.append(".option num_threads=1 klu")
     lines += stimulus.dut_lines()
     lines += schedule.sources(vdd, RAMP_NS if power_up else None)
-    lines += seed_lines(stored, power_up)
+    if state is not None:
+        lines += ic_lines(state)
+    else:
+        lines += seed_lines(stored, power_up)
     if power_up:
         lines = [line for line in lines if not line.startswith(("vvdda ", "vvdd "))]
         lines += [f"vvdda vdda 0 pwl(0 0 {RAMP_NS:g}n {vdd})",
@@ -103,7 +151,7 @@ def deck(corner, title, schedule, stored, hold, gmin=GMIN, probes=(), measures=(
     saved = [f"v(dout{bit})" for bit in range(stimulus.WIDTH)] + ["i(vvdda)"] + list(probes)
     saved += [f"v({stimulus.cell_node(row, column, node)})"
               for row in range(ROWS) for column in range(stimulus.WIDTH) for node in ("q", "qb")]
-    lines.append(".save " + " ".join(saved))
+    lines.append(".save " + " ".join(dict.fromkeys(saved)))
     max_step = SETTLE_MAX_STEP_NS if hold else MAX_STEP_NS
     start = " uic" if power_up else ""
     lines.append(f".tran {STEP_NS}n {stop:.15g}n 0 {max_step:g}n{start}")
@@ -113,7 +161,9 @@ def deck(corner, title, schedule, stored, hold, gmin=GMIN, probes=(), measures=(
     lines += state_measures("s", stop - 1)
     lines += list(measures)
     if control:
-        lines += [".control", "run"] + list(control) + [".endc"]
+        # In batch mode ngspice runs the analysis once more after a control
+        # block unless the block quits, which doubled the time of such a run.
+        lines += [".control", "run"] + list(control) + ["quit", ".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -141,6 +191,8 @@ def run_hold(corner, name, build):
         if OP_FAILED not in log:
             raise
     return spice.run(build(True), name, corner["dir"]), 1
+
+
 def enter_hold(schedule):
     """Raise hold with the clock stopped and let VG settle; returns the settled time.
 
@@ -156,17 +208,21 @@ def enter_hold(schedule):
 
 
 def settle_measures(settled_ns):
-    """Hold current, storage nodes and VG drift of the settled hold state."""
+    """Hold current, held nodes and VG drift of the settled hold state."""
     lines = [f".meas tran ihold find i(vvdda) at={settled_ns:.15g}n"]
-    lines += state_measures("h", settled_ns)
+    lines += state_measures("h", settled_ns, CELL_NODES)
     for row in range(ROWS):
         for name, at in (("vghalf", settled_ns / 2), ("vgend", settled_ns)):
-            lines.append(f".meas tran {name}{row} find v(xdut.xarr.vg{row}) at={at:.15g}n")
+            lines.append(f".meas tran {name}{row} find v({vg_node(row)}) at={at:.15g}n")
     return lines
 
 
 def probes_for_hold():
-    return [f"v(xdut.xarr.vg{row})" for row in range(ROWS)]
+    """VG of every row and every cell's read node A."""
+    probes = [f"v({vg_node(row)})" for row in range(ROWS)]
+    probes += [f"v({stimulus.cell_node(row, column, 'a')})"
+               for row in range(ROWS) for column in range(stimulus.WIDTH)]
+    return probes
 
 
 def settled(values, strict=True):
@@ -183,6 +239,40 @@ def settled(values, strict=True):
     if strict and drift > DRIFT_LIMIT_V:
         raise spice.SimulationError(f"VG still moved {drift * 1e3:.1f} mV late in hold")
     return current, words, drift
+
+
+def settled_state(values):
+    """Volts of every held node at the end of a settling run, by the labels of held_nodes."""
+    labels = [label for label, _ in held_nodes()]
+    names = [f"vgend{label[2:]}" if label.startswith("vg") else f"h{label}" for label in labels]
+    return dict(zip(labels, spice.require(values, names)))
+
+
+# ---------------------------------------------------------------- restart
+def restart_measures(hold_ns):
+    """Each held node at the operating point, as o{label}, and its range over the hold."""
+    lines = []
+    for label, node in held_nodes():
+        lines.append(f".meas tran o{label} find v({node}) at=0")
+        for name, kind in (("hi", "max"), ("lo", "min")):
+            lines.append(f".meas tran {name}{label} {kind} v({node}) from=0 to={hold_ns:.15g}n")
+    return lines
+
+
+def restart_error(values, state):
+    """Worst distance (V) of a held node at the restart's operating point from STATE."""
+    labels = list(state)
+    start = spice.require(values, [f"o{label}" for label in labels])
+    return max(abs(volts - state[label]) for label, volts in zip(labels, start))
+
+
+def hold_drift(values, state):
+    """Worst move (V) of a held node over the hold, from its value at the operating point."""
+    labels = list(state)
+    start = spice.require(values, [f"o{label}" for label in labels])
+    high = spice.require(values, [f"hi{label}" for label in labels])
+    low = spice.require(values, [f"lo{label}" for label in labels])
+    return max(max(top - volts, volts - bottom) for volts, top, bottom in zip(start, high, low))
 
 
 # ---------------------------------------------------------------- results
@@ -228,35 +318,9 @@ def write_run(corner, code, name, pattern, start, read_each):
         if read_each:
             schedule.cycle(Cycle("read", row))
     schedule.cycle(Cycle("idle"))
-    text = spice.run(deck(corner, name, schedule, start, hold=False), name, corner["dir"])
+    text = spice.run(deck(corner, name, schedule, start), name, corner["dir"])
     values = spice.read_values(text)
     return read_errors(values, schedule, pattern, corner["vdd"]), stored_of(values)
-
-
-def hold_run(corner, code, name, pattern, stored):
-    """Hold from the written state, 1 us more with the clock stopped, wake, read.
-
-    Returns read errors, the end state, and the settled hold state's current,
-    words and VG drift.
-    """
-    schedule = Schedule(hold=0, code=code)
-    settled_ns = enter_hold(schedule)
-    schedule.wait(HOLD_NS)
-    wake_ns = schedule.time_ns
-    schedule.set_hold(0)
-    schedule.cycle(Cycle("idle"))
-    for row in range(ROWS):
-        schedule.cycle(Cycle("read", row))
-    schedule.cycle(Cycle("idle"))
-    log, started = run_hold(corner, name, lambda power_up: deck(
-        corner, name, schedule, stored, hold=True, probes=probes_for_hold(),
-        measures=settle_measures(settled_ns), power_up=power_up, wake_ns=wake_ns))
-    POWER_UPS[0] += started
-    values = spice.read_values(log)
-    errors = read_errors(values, schedule, pattern, corner["vdd"])
-    # Trapezoidal steps of seconds leave VG ringing by tens of mV (32 mV at
-    # tt), so this run's hold state is not judged; the Gear settling runs are.
-    return (errors, stored_of(values)) + settled(values, strict=False)
 
 
 def settle_run(corner, code, name, stored, gmin=GMIN, control=(), strict=True):
@@ -272,36 +336,71 @@ def settle_run(corner, code, name, stored, gmin=GMIN, control=(), strict=True):
     return settled(values, strict) + (values, log)
 
 
+def restart_run(corner, code, name, pattern, state):
+    """From the settled STATE: 1 us more in hold with the clock stopped, wake, read every row.
+
+    The run starts in hold at the corner's ordinary tolerances, with every
+    held node fixed at its settled value by .ic while the rest of the macro
+    is solved. Returns read errors, the end state, the restart error and the
+    hold drift (V).
+    """
+    schedule = Schedule(hold=1, code=code)
+    schedule.wait(HOLD_NS)
+    schedule.set_hold(0)
+    schedule.cycle(Cycle("idle"))
+    for row in range(ROWS):
+        schedule.cycle(Cycle("read", row))
+    schedule.cycle(Cycle("idle"))
+    probes = ["v(hold)"] + [f"v({node})" for _, node in held_nodes()]
+    wave = ["v(hold)", f"v({vg_node(0)})", f"v({stimulus.cell_node(0, 0, 'q')})",
+            f"v({stimulus.cell_node(0, 0, 'qb')})", f"v({stimulus.cell_node(0, 0, 'a')})", "v(dout0)"]
+    text = spice.run(deck(corner, name, schedule, state=state, probes=probes,
+                          measures=restart_measures(HOLD_NS),
+                          control=[f"write {name}.raw {' '.join(wave)}"]), name, corner["dir"])
+    values = spice.read_values(text)
+    error = restart_error(values, state)
+    if error > RESTART_LIMIT_V:
+        raise spice.SimulationError(f"{name}: the operating point left a held node "
+                                    f"{error * 1e3:.3g} mV from its settled value")
+    errors = read_errors(values, schedule, pattern, corner["vdd"])
+    return errors, stored_of(values), error, hold_drift(values, state)
+
+
 def main():
     corner = spice.corner()
     code = trimcodes.code_for(corner["name"])
-    checkerboard = [readback.checkerboard(row) for row in range(ROWS)]
-    inverse = [readback.checkerboard(row, inverse=True) for row in range(ROWS)]
+    choice = pattern_choice()
+    first, second = patterns(choice)
+    one, two = run_names(choice)
 
-    # checkerboard over its inverse, every row read in the cycle after its write
-    before, written = write_run(corner, code, "write_checkerboard", checkerboard, inverse, True)
-    current, in_hold, drift_1, _, log = settle_run(corner, code, "settle_checkerboard", written,
-                                                   control=floor_lines())
+    # first pattern over its inverse, every row read in the cycle after its write
+    before, written = write_run(corner, code, f"write_{one}", first, second, True)
+    current, in_hold, drift_1, values, log = settle_run(corner, code, f"settle_{one}", written,
+                                                        control=floor_lines())
     current_tenth, _, _, _, _ = settle_run(corner, code, "settle_tenth_gmin", written,
                                            gmin=GMIN / 10)
     floor = read_floor(log, GMIN)
-    after_1, held, _, _, _ = hold_run(corner, code, "hold_checkerboard", checkerboard, written)
+    after_1, held, error_1, moved_1 = restart_run(corner, code, f"restart_{one}", first,
+                                                  settled_state(values))
 
-    # inverse over the checkerboard, adjacent rows written back to back
-    _, written = write_run(corner, code, "write_inverse", inverse, held, False)
-    _, in_hold_2, drift_2, _, _ = settle_run(corner, code, "settle_inverse", written)
-    after_2, _, _, _, _ = hold_run(corner, code, "hold_inverse", inverse, written)
+    # the inverse over the first, adjacent rows written back to back
+    _, written = write_run(corner, code, f"write_{two}", second, held, False)
+    _, in_hold_2, drift_2, values, _ = settle_run(corner, code, f"settle_{two}", written)
+    after_2, _, error_2, moved_2 = restart_run(corner, code, f"restart_{two}", second,
+                                               settled_state(values))
 
-    # A cell that lost its state in the Gear settling run counts as read wrong
-    # even where the trapezoidal wake-up run read it right.
-    lost_1 = bit_difference(in_hold, checkerboard)
-    lost_2 = bit_difference(in_hold_2, inverse)
+    # a cell lost in a settling run counts as read wrong even where the restart read it right
+    lost_1 = bit_difference(in_hold, first)
+    lost_2 = bit_difference(in_hold_2, second)
     errors = before + max(after_1, lost_1) + max(after_2, lost_2)
     print(f"trim_code = {code}")
+    print(f"data_pattern = {choice}")
     print(f"write_read_errors = {before}")
     print(f"hold_state_errors = {lost_1 + lost_2}")
     print(f"hold_read_errors = {after_1 + after_2}")
     print(f"vg_drift_mv = {max(drift_1, drift_2) * 1e3:.4g}")
+    print(f"restart_error_mv = {max(error_1, error_2) * 1e3:.4g}")
+    print(f"hold_drift_mv = {max(moved_1, moved_2) * 1e3:.4g}")
     print(f"hold_current_na = {current * 1e9:.6g}")
     print(f"gmin_floor_na = {floor * 1e9:.6g}")
     print(f"gmin_change_pct = {100 * abs(current_tenth - current) / abs(current):.4g}")

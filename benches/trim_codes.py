@@ -38,9 +38,22 @@ def sweep(corner):
     return corner, figures, ""
 
 
+def collected(corner):
+    """The figures of the last sweep at CORNER, from its run folder."""
+    log = ROOT / "build" / "signoff" / f"sweep_{corner}" / "spec" / "trim_sweep" / corner / "command.log"
+    if not log.exists():
+        return corner, None, f"no run in {log.parent}"
+    figures = dict(re.findall(r"^(\w+) = ([-\d.e+]+)$", log.read_text(), re.MULTILINE))
+    if "trimmed_code" not in figures:
+        return corner, None, log.read_text().strip()[-300:]
+    return corner, figures, ""
+
+
 def main():
+    # --collect writes the table from the last sweeps instead of running them
+    job = collected if sys.argv[1:] == ["--collect"] else sweep
     with ThreadPoolExecutor(len(CORNERS)) as pool:
-        results = list(pool.map(sweep, CORNERS))
+        results = list(pool.map(job, CORNERS))
     rows = ["corner,code,lowest_retaining"]
     failed = False
     for corner, figures, why in results:

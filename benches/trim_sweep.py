@@ -2,13 +2,18 @@
 # ============================================================================
 # trim_sweep.py    hold retention of the array at each code
 # ============================================================================
-"""Command bench: the macro's settled hold state at every code.
+"""Command bench: the array's settled hold state at each code.
 
-Codes are tried from 15 downwards, each entering hold from the written
-checkerboard, and a code retains when every cell still holds it once VG has
-settled. Prints lowest_retaining and trimmed_code (the lowest retaining code
-plus two, capped at 15), which `make trim-codes` collects into
-benches/trim_codes.csv.
+Codes are tried from 15 downwards, as the start-up trim steps them, each in
+a run of its own that enters hold from the written checkerboard with HS from
+the generator and settles for 100 s. A code retains when every cell still
+holds the pattern and VG has settled. Prints lowest_retaining and
+trimmed_code (the lowest retaining code plus two, capped at 15), which
+`make trim-codes` collects into benches/trim_codes.csv.
+
+One run stepping the code down through all 16 codes was tried first. It
+stopped with 'timestep too small' at a code edge at tt, and at a step of
+5 s it once jumped to the collapsed state of the whole array at code 14.
 """
 import sys
 from pathlib import Path
@@ -18,22 +23,30 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import readback, spice, trim  # noqa: E402
-import macro  # noqa: E402
+import holdarray  # noqa: E402
 
-ROWS = 16
+ROWS = holdarray.ROWS
+BITS = holdarray.ROWS * holdarray.COLUMNS
+SETTLE_S = 100.0
+# VG may move this much over the second half of the settling time
+DRIFT_LIMIT_V = 0.005
 
 
-def retains(corner, code, pattern):
-    """Whether the settled hold state at CODE still holds PATTERN, and its current.
-
-    A code whose VG still moves at the end of the settling time counts as
-    failing, which errs towards a higher code and less gating.
-    """
-    current, words, drift, _, _ = macro.settle_run(corner, code, f"sweep_code{code}", pattern,
-                                                   strict=False)
-    if drift > macro.DRIFT_LIMIT_V:
-        print(f"code{code}_drift_mv = {drift * 1e3:.4g}")
-    return words == pattern and drift <= macro.DRIFT_LIMIT_V, current
+def hold_state(corner, code, pattern):
+    """Lost cells, highest VG (V), VG drift (V) and leakage per bit (A) at CODE."""
+    measures = [f".meas tran ihold find i(vvdda) at={SETTLE_S:g}",
+                f".meas tran lost find v(lost) at={SETTLE_S:g}"]
+    for row in range(ROWS):
+        for label, at in (("vghalf", SETTLE_S / 2), ("vgend", SETTLE_S)):
+            measures.append(f".meas tran {label}{row} find v(xarr.vg{row}) at={at:g}")
+    text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S)
+    text = text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
+    values = spice.read_values(spice.run(text, f"sweep_code{code}", corner["dir"]))
+    current, lost = spice.require(values, ["ihold", "lost"])
+    half = spice.require(values, [f"vghalf{row}" for row in range(ROWS)])
+    end = spice.require(values, [f"vgend{row}" for row in range(ROWS)])
+    drift = max(abs(a - b) for a, b in zip(half, end))
+    return round(lost), max(end), drift, -current / BITS
 
 
 def main():
@@ -42,19 +55,23 @@ def main():
     results = {}
     # stop at the first code that fails, as the start-up search does
     for code in range(trim.TOP_CODE, -1, -1):
-        held, current = retains(corner, code, pattern)
-        print(f"code{code}_current_na = {current * 1e9:.6g}")
-        results[code] = held
-        if not held:
+        lost, vg, drift, leakage = hold_state(corner, code, pattern)
+        print(f"code{code}_vg_v = {vg:.5g}")
+        print(f"code{code}_vg_drift_mv = {drift * 1e3:.4g}")
+        print(f"code{code}_pa_per_bit = {leakage * 1e12:.5g}")
+        print(f"code{code}_lost = {lost}")
+        # an unsettled VG counts as failing, which errs towards less gating
+        results[code] = lost == 0 and drift <= DRIFT_LIMIT_V
+        if not results[code]:
             break
     for code in range(trim.TOP_CODE + 1):
         results.setdefault(code, False)
+
     lowest = trim.lowest_retaining(results)
-    chosen = trim.trimmed_code(results)
     if lowest is None:
         raise spice.SimulationError("code 15 does not retain the checkerboard")
     print(f"lowest_retaining = {lowest}")
-    print(f"trimmed_code = {chosen}")
+    print(f"trimmed_code = {trim.trimmed_code(results)}")
 
 
 if __name__ == "__main__":

@@ -14,8 +14,9 @@ tap of the code.
 
 The taps are not uniform, because the row's virtual ground moves by several
 times any step of HS (critail architecture, section 6). Codes 0 to 14 form a
-fine ladder from VSS in steps of vdd/72, and code 15 is VDD itself. Every
-tap is therefore a ratio of the supply.
+ladder from VSS whose steps were placed from the hold curves of every corner
+(section 5.1), and code 15 is VDD itself. Every tap is therefore a ratio of
+the supply.
 
 2 Ports
 =======
@@ -40,34 +41,18 @@ All inputs swing from VSS to VDD.
 3 Resistor string
 =================
 
-The string is 72 identical units of res_high_po (W 0.35 um, L 22 um), each
-placed as its own instance. Fourteen units form the fine ladder from VSS to
-tap 14, so tap k is at k/72 of VDD for k from 0 to 14. The remaining 58
-units form the top segment from tap 14 to VDD. Because every segment is a
-whole number of the same unit, the tap ratios do not move with the sheet
-resistance or with temperature.
+The string is 200 identical units of res_high_po (W 0.35 um, L 8 um), each
+placed as its own instance. Tap k is the node TAP_UNITS[k] units above VSS,
+so its ratio of VDD is a whole number of units over 200 and does not move
+with the sheet resistance or with temperature. The list is kept in the
+generator (cells/gen/critail_holdbias.py), which types out the schematic.
 
 The unit is sized so that the string stays above 1.3 MOhm at res low,
 1.98 V and -40 C. That keeps the current under the 1.6 uA budget of the
 critail architecture (section 7), which protects the 2 uA limit of the
-critail specification. The table below gives the resistance of one unit,
-taken from an operating point of a single unit at each corner's model set.
-
-====================================== ============ ==============
-Models                                 Unit (kOhm)  String (MOhm)
-====================================== ============ ==============
-tt, 25 C                               22.83        1.644
-ss_cold                                24.47        1.762
-ff_hot                                 21.08        1.518
-sf_cold                                25.29        1.821
-fs_hot                                 20.38        1.467
-tt fets, res low, -40 C                18.96        1.365
-ff fets, res low, -40 C                19.61        1.412
-====================================== ============ ==============
-
-The narrow width gives the most resistance for the area. The width also
-follows the poly CD of the fet corner, which is why the ff set reads higher
-than the tt set at res low.
+critail specification. At L 8 um the contact heads add relatively more than
+at the earlier L 22 um, so the string current was taken from the testbench
+(section 7) rather than scaled from one unit.
 
 4 Transmission-gate tree and select logic
 =========================================
@@ -107,47 +92,47 @@ at a tap of 150 kOhm or more.
 5 Operation in hold
 ===================
 
-5.1 Tap accuracy
-----------------
+5.1 Tap placement and accuracy
+------------------------------
 
-The source impedance of tap k is k(72-k)/72 units, up to 258 kOhm at tap 14
-at tt. The leakage of the tree into the selected path moves HS by at most
-7e-5 of VDD over codes 0 to 14 (fs_hot), which is 0.005 of a step. The
-next table gives HS as a fraction of VDD at tt.
+The trim keeps the lowest retaining code plus two, so the trimmed code sits
+two to three steps above a corner's retention edge. The taps were placed from
+the hold curves of doc/curves (`make curves`, extracted bit cell), which give
+at each corner the edge, the HS at which the nominal hold SNM reaches about
+150 mV (120 mV at mean minus 3 sigma), and the HS up to which the leakage
+ratio stays at 5. The steps are fine at the bottom, where the tt edge lies
+near 0.02 of VDD and fs_hot retains at code 0, and close again between
+0.125 and 0.14 of VDD, where the slow-cold corners' edges leave a narrow
+window before the ratio falls.
+
+The source impedance of tap k is u(200-u)/200 units for u = TAP_UNITS[k],
+up to 42 units (about 370 kOhm at tt) at tap 14. The next table gives HS as
+a fraction of VDD from the testbench at fs_hot (run build/signoff/hb_fs_hot,
+schematic), where the tree leaks most, beside the design ratio.
 
 ====== ========= ========= ====== ========= =========
-Code   HS / VDD  k / 72    Code   HS / VDD  k / 72
+Code   HS / VDD  Units/200 Code   HS / VDD  Units/200
 ====== ========= ========= ====== ========= =========
-0      0.00000   0.00000   8      0.11112   0.11111
-1      0.01389   0.01389   9      0.12501   0.12500
-2      0.02778   0.02778   10     0.13890   0.13889
-3      0.04167   0.04167   11     0.15278   0.15278
-4      0.05556   0.05556   12     0.16667   0.16667
-5      0.06945   0.06944   13     0.18056   0.18056
-6      0.08334   0.08333   14     0.19445   0.19444
-7      0.09723   0.09722   15     1.00000   (VDD)
+0      0.00000   0         8      0.14001   28
+1      0.00500   1         9      0.15004   30
+2      0.02500   5         10     0.16501   33
+3      0.04502   9         11     0.18008   36
+4      0.07501   15        12     0.20001   40
+5      0.10002   20        13     0.25006   50
+6      0.12501   25        14     0.30001   60
+7      0.13008   26        15     1.00000   (VDD)
 ====== ========= ========= ====== ========= =========
 
 5.2 Settling after hold entry
 -----------------------------
 
 When HOLD rises, HS starts at VDD and the charge of the HS load flows into
-the selected tap, which has only the string to discharge it. Tap 14 is
-pulled up to between 1.39 V (sf_cold) and 1.79 V (ff_hot) and then decays
-with the tap's source impedance and the HS load. The table below gives the
-time from HOLD rising through 50% to HS coming within half a step of its
-final value, from a separate transient run of the generator with the same
-load and HOLD drive as the testbench.
-
-========= ========== ==========
-Corner    Code 14    Code 7
-========= ========== ==========
-tt        583 ns     307 ns
-ss_cold   655 ns     369 ns
-ff_hot    574 ns     290 ns
-sf_cold   631 ns     327 ns
-fs_hot    532 ns     310 ns
-========= ========== ==========
+the selected tap, which has only the string to discharge it. The settling
+time grows with the tap's source impedance. With the earlier string of
+72 units of L 22 um (up to 258 kOhm) a separate transient run gave 532 ns
+(fs_hot) to 655 ns (ss_cold) at code 14. That run was not repeated for the
+present string, whose tap impedance is up to 1.45 times higher, so about
+1 us is expected at code 14 and less at the lower codes that the trim keeps.
 
 HS approaches its tap from above, so the tails conduct more than at the
 final code while it settles and the virtual ground of each row stays lower.
@@ -175,26 +160,19 @@ bias_current) and the budget on hs_return_ns is 15 ns at ss_cold.
 ========= ============== ===============
 Corner    supply_ua (uA) hs_return_ns
 ========= ============== ===============
-tt        1.095          8.19
-ss_cold   0.920          11.62
-ff_hot    1.305          6.70
-sf_cold   0.890          11.99
-fs_hot    1.105          8.82
+tt        1.010          8.17
+ss_cold   0.847          11.63
+ff_hot    1.205          6.71
+sf_cold   0.820          11.99
+fs_hot    1.020          8.83
 ========= ============== ===============
 
-The same testbench was also run once at the crossings of the specification's
-ranges. The ff crossings used ``--corner ff_hot --at temp=-40`` and
-``--corner ff_hot --at vdd=1.62``. The tt-fet crossing was a plain ngspice
-run of the testbench with the tt fet models, res and cap low, -40 C and
-1.98 V. All of them meet the 1.6 uA budget.
+Each line is the run build/signoff/hb_CORNER of
+``signoff sim signoff/critail.toml holdbias --corner CORNER --out build/signoff/hb_CORNER``.
 
-====================================== ============== ===============
-Crossing                               supply_ua (uA) hs_return_ns
-====================================== ============== ===============
-ff fets, res low, -40 C, 1.98 V        1.403          6.35
-tt fets, res low, -40 C, 1.98 V        1.451          6.79
-ff fets, res low, 105 C, 1.62 V        1.068          8.77
-====================================== ============== ===============
+The crossings of the specification's ranges, the generator's worst current at
+res low, -40 C and 1.98 V among them, are given with their runs in the
+crossing results (doc/crossings.rst).
 
 8 Testbench
 ===========
@@ -208,7 +186,6 @@ wire. A seventeenth generator at code 0 has HOLD driven through 1 kOhm with
 a 150 ps falling edge at 20 ns, and hs_return_ns is the time from HOLD at
 50% to HS at 98% of VDD.
 
-The planted string fault labels the upper pin of the tenth top-segment unit
-VDD, which leaves 24 units in the string. It raises supply_ua to between
-2.67 uA (sf_cold) and 3.91 uA (ff_hot), so bias_current fails at every
-corner.
+The planted string fault labels the upper pin of unit 61, the first above
+tap 14, VDD, which leaves 61 units in the string and raises supply_ua to
+about 3.3 times its value, so bias_current fails at every corner.

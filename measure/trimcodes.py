@@ -3,6 +3,7 @@
 # ============================================================================
 """benches/trim_codes.csv: corner, code, and how the code was found."""
 import csv
+import os
 from pathlib import Path
 
 TABLE = Path(__file__).resolve().parent.parent / "benches" / "trim_codes.csv"
@@ -28,7 +29,13 @@ def read_table(path=TABLE):
     return codes
 
 
-def code_for(corner, path=TABLE):
+def code_for(corner, path=TABLE, environ=os.environ):
+    """The corner's trimmed code, or the code that `--at code=N` sets for a crossing."""
+    if "SIGNOFF_CODE" in environ:
+        code = int(float(environ["SIGNOFF_CODE"]))
+        if not 0 <= code <= 15:
+            raise ValueError(f"code {code} from SIGNOFF_CODE is out of range")
+        return code
     codes = read_table(path)
     if corner not in codes:
         raise ValueError(f"{path}: no trimmed code for corner {corner}")

@@ -215,7 +215,15 @@ def test_trim_codes_table_reads_and_refuses_garbage():
     with pytest.raises(ValueError):
         trimcodes.read_table(CASES / "trim_codes_twice.csv")
     with pytest.raises(ValueError):
-        trimcodes.code_for("nokit_corner")
+        trimcodes.code_for("nokit_corner", environ={})
+
+
+def test_code_override_for_a_crossing():
+    assert trimcodes.code_for("nokit_corner", environ={"SIGNOFF_CODE": "7"}) == 7
+    assert trimcodes.code_for("tt", environ={"SIGNOFF_CODE": "0"}) == 0
+    for bad in ("16", "-1", "seven"):
+        with pytest.raises(ValueError):
+            trimcodes.code_for("tt", environ={"SIGNOFF_CODE": bad})
 
 
 # ---------------------------------------------------------------- stimulus

@@ -11,11 +11,15 @@ PINS = [('ipin', 'CODE0'), ('ipin', 'CODE1'), ('ipin', 'CODE2'), ('ipin', 'CODE3
         ('opin', 'HS'), ('iopin', 'VDD'), ('iopin', 'VSS')]
 
 # ---------------------------------------------------------------- resistor string
-UNIT_W     = 0.35
-UNIT_L     = 22
-TOP_UNITS  = 58
-FINE_UNITS = 14
-PER_ROW    = 10
+# Tap k sits TAP_UNITS[k] units above VSS, out of STRING_UNITS. The taps are
+# placed from the hold curves of every corner (doc/curves): fine at the
+# bottom for the corners whose edge lies near VSS, closer again where the
+# slow-cold corners' edges and leakage ratio leave a narrow window.
+UNIT_W       = 0.35
+UNIT_L       = 8
+STRING_UNITS = 200
+TAP_UNITS    = [0, 1, 5, 9, 15, 20, 25, 26, 28, 30, 33, 36, 40, 50, 60]
+PER_ROW      = 20
 
 PFET_L = 0.25
 BODY   = {NFET: 'VSS', PFET: 'VDD'}
@@ -76,26 +80,22 @@ def schematic():
     for column, (kind, net) in enumerate(PINS):
         sheet.pin(kind, -200 + 120 * column, -1350, net)
 
-    # resistor string, top segment then fine ladder
+    # resistor string, one instance a unit from VSS up
     sheet.title(ruled('resistor string'), -200, -1200)
-    units = TOP_UNITS + FINE_UNITS
-    unit_note = ('unit W %g L %g, %d units give 1.36 MOhm at res low and -40 C'
-                 % (UNIT_W, UNIT_L, units))
-    nodes = ['TAP%d' % FINE_UNITS] + ['TOP%d' % i for i in range(1, TOP_UNITS)] + ['VDD']
-    for i in range(TOP_UNITS):
+    unit_note = ('unit W %g L %g, %d units give 1.3 MOhm or more at res low and -40 C'
+                 % (UNIT_W, UNIT_L, STRING_UNITS))
+    taps = {units: 'TAP%d' % code for code, units in enumerate(TAP_UNITS) if units}
+    nodes = ['VSS'] + [taps.get(u, 'S%d' % u) for u in range(1, STRING_UNITS)] + ['VDD']
+    for i in range(STRING_UNITS):
         row, column = divmod(i, PER_ROW)
         x = -200 + 140 * column
         y = -1050 + 140 * row
-        sheet.res('RTOP%d' % (i + 1), x, y, (UNIT_W, UNIT_L), (nodes[i + 1], nodes[i], 'VSS'))
+        sheet.res('RU%d' % (i + 1), x, y, (UNIT_W, UNIT_L), (nodes[i + 1], nodes[i], 'VSS'))
         if column == 0:
-            sheet.text('top segment, %s' % unit_note, x + 1400, y - 10)
-
-    rows = (TOP_UNITS + PER_ROW - 1) // PER_ROW
+            sheet.text('units %d to %d' % (i + 1, i + PER_ROW), x - 180, y - 10)
+    rows = (STRING_UNITS + PER_ROW - 1) // PER_ROW
     y = -1050 + 140 * rows + 40
-    nodes = ['VSS'] + ['TAP%d' % k for k in range(1, FINE_UNITS + 1)]
-    for k in range(1, FINE_UNITS + 1):
-        sheet.res('RSTEP%d' % k, -200 + 140 * (k - 1), y, (UNIT_W, UNIT_L), (nodes[k], nodes[k - 1], 'VSS'))
-    sheet.text('fine ladder, one unit a step (vdd/%d)' % units, -200 + 140 * FINE_UNITS, y - 10)
+    sheet.text('%s; tap k at TAP_UNITS[k]/%d of VDD' % (unit_note, STRING_UNITS), -200, y - 10)
 
     # select forcing and drivers
     y += 250

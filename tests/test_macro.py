@@ -1,0 +1,71 @@
+# ============================================================================
+# test_macro.py    tests of the macro bench's restart and patterns
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import spice  # noqa: E402
+import macro  # noqa: E402
+
+
+def settle_values(vg=1.1, high=1.8, low=0.2):
+    """Measures of a settling run with every row's VG at VG and the checkerboard stored."""
+    values = {}
+    for row in range(macro.ROWS):
+        values[f"vgend{row}"] = vg
+        for column in range(16):
+            bit = (row + column) % 2
+            values[f"h{row}_{column}_q"] = low if bit else high
+            values[f"h{row}_{column}_qb"] = high if bit else low
+            values[f"h{row}_{column}_a"] = vg if bit else high
+    return values
+
+
+# ---------------------------------------------------------------- patterns
+def test_checkerboard_is_the_default_pattern():
+    first, second = macro.patterns(macro.pattern_choice({}))
+    assert first[:2] == [0xAAAA, 0x5555]
+    assert all(a ^ b == 0xFFFF for a, b in zip(first, second))
+
+
+def test_random_pattern_is_fixed_and_inverted():
+    first, second = macro.patterns(macro.pattern_choice({"SIGNOFF_PATTERN": "1.0"}))
+    assert first == macro.patterns(1)[0]
+    assert len(first) == macro.ROWS and len(set(first)) == macro.ROWS
+    assert all(a ^ b == 0xFFFF for a, b in zip(first, second))
+    with pytest.raises(ValueError):
+        macro.patterns(2)
+
+
+# ---------------------------------------------------------------- restart
+def test_settled_state_covers_every_held_node():
+    state = macro.settled_state(settle_values())
+    assert len(state) == macro.ROWS * 16 * 3 + macro.ROWS
+    assert state["vg3"] == 1.1 and state["0_1_qb"] == 1.8 and state["0_1_a"] == 1.1
+    lines = macro.ic_lines(state)
+    assert ".ic v(xdut.xarr.xcol1.xbit0.qb)=1.8" in lines
+    assert ".ic v(xdut.xarr.vg3)=1.1" in lines
+
+
+def test_settled_state_refuses_a_missing_node():
+    values = settle_values()
+    del values["h5_7_a"]
+    with pytest.raises(spice.SimulationError):
+        macro.settled_state(values)
+
+
+def test_restart_error_and_hold_drift_take_the_worst_node():
+    state = {"0_0_q": 1.8, "vg0": 1.1}
+    values = {"o0_0_q": 1.8, "ovg0": 1.1004, "hi0_0_q": 1.8, "lo0_0_q": 1.797,
+              "hivg0": 1.102, "lovg0": 1.1004}
+    assert macro.restart_error(values, state) == pytest.approx(4e-4)
+    assert macro.hold_drift(values, state) == pytest.approx(3e-3)
+    del values["lovg0"]
+    with pytest.raises(spice.SimulationError):
+        macro.hold_drift(values, state)
