@@ -6,11 +6,14 @@
 
 The array holds the checkerboard with HS from the hold-bias generator, at the
 trimmed code and at code 15, each entered from the written state and settled
-for 100 s. Leakage per bit is I(vdda) over 256 once VG has settled, so it
-includes every device that holds a bitline high. Every source's current and
-their sum are printed, because a supply current near a picoamp in total can
-only be believed when the other sources account for the rest. A cell that
-lost its state voids the figure.
+for 100 s. Leakage per bit is I(vdda) over 256 in the settled state, so it
+includes every device that holds a bitline high. The current is taken at the
+operating point of that state, solved with every VG held by .ic and every
+cell's Q, QB and A guessed by .nodeset, because the supply's branch current in the settling
+transient was wrong by picoamps at the cold corners (doc/notes/cold-supply-
+current.rst). Every source's current and their sum are printed, because a
+supply current near a picoamp in total can only be believed when the other
+sources account for the rest. A cell that lost its state voids the figure.
 """
 import re
 import sys
@@ -26,6 +29,8 @@ import holdarray  # noqa: E402
 ROWS = holdarray.ROWS
 BITS = holdarray.ROWS * holdarray.COLUMNS
 SETTLE_S = 100.0
+# the operating point of the settled state is followed by this much transient
+DC_END_S = 1e-9
 # VG may move this much over the second half of the settling time
 DRIFT_LIMIT_V = 0.005
 
@@ -80,26 +85,39 @@ def source_lines(corner, code, at):
     return lines
 
 
+def with_measures(text, measures):
+    return text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
+
+
 def settle(corner, code, pattern, name, gmin=holdarray.GMIN, control=(), sources=False):
-    """Settled leakage per bit (A), lost cells, VG drift (V), values and log."""
-    extra = source_lines(corner, code, SETTLE_S) if sources else []
-    measures = [f".meas tran ihold find i(vvdda) at={SETTLE_S:g}",
-                f".meas tran lost find v(lost) at={SETTLE_S:g}"]
+    """Settled leakage per bit (A), lost cells, VG drift (V), values and log.
+
+    The transient settles hold; the operating point of its end state, in a
+    second run, gives the currents, and its log the CONTROL prints.
+    """
+    measures = [f".meas tran lost find v(lost) at={SETTLE_S:g}"]
     for row in range(ROWS):
         for label, at in (("vghalf", SETTLE_S / 2), ("vgend", SETTLE_S)):
             measures.append(f".meas tran {label}{row} find v(xarr.vg{row}) at={at:g}")
-    text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S, gmin=gmin,
-                          saves=["v(pins)"] if sources else (), control=control)
-    text = text.replace("\n.end\n", "\n" + "\n".join(extra + measures) + "\n.end\n")
-    log = spice.run(text, name, corner["dir"])
-    values = spice.read_values(log)
-    current = -spice.require(values, ["ihold"])[0]
+    measures += holdarray.state_measures(SETTLE_S)
+    text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S, gmin=gmin)
+    values = spice.read_values(spice.run(with_measures(text, measures), name, corner["dir"]))
     lost = round(spice.require(values, ["lost"])[0])
     drift = max(abs(a - b) for a, b in zip(
         spice.require(values, [f"vghalf{row}" for row in range(ROWS)]),
         spice.require(values, [f"vgend{row}" for row in range(ROWS)])))
     if drift > DRIFT_LIMIT_V:
         raise spice.SimulationError(f"{name}: VG still moved {drift * 1e3:.1f} mV late in hold")
+
+    state = holdarray.state_of(values)
+    measures = [".meas tran ihold find i(vvdda) at=0", ".meas tran lost_dc find v(lost) at=0"]
+    measures += source_lines(corner, code, 0) if sources else []
+    text = holdarray.deck(corner, pattern, code=code, end_s=DC_END_S, gmin=gmin, state=state,
+                          saves=["v(pins)"] if sources else (), control=control)
+    log = spice.run(with_measures(text, measures), f"{name}_dc", corner["dir"])
+    values = spice.read_values(log)
+    current = -spice.require(values, ["ihold"])[0]
+    lost = max(lost, round(spice.require(values, ["lost_dc"])[0]))
     return current / BITS, lost, drift, values, log
 
 

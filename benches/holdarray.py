@@ -26,8 +26,31 @@ SEED_S = 10e-9
 UPPER_LEVELS = ["netlist/critail_array.sp", "netlist/critail_column.sp", "netlist/critail_tail.sp"]
 
 
+CELL_NODES = ("q", "qb", "a")
+
+
 def cell(row, column, node):
     return f"xarr.xcol{column}.xbit{row}.{node}"
+
+
+def held_nodes():
+    """(label, node) of every cell's Q, QB and A and every row's VG."""
+    nodes = [(f"{row}_{column}_{name}", cell(row, column, name))
+             for row in range(ROWS) for column in range(COLUMNS) for name in CELL_NODES]
+    return nodes + [(f"vg{row}", f"xarr.vg{row}") for row in range(ROWS)]
+
+
+def state_measures(at_s):
+    """Measures of every held node at AT_S seconds, named h{label}."""
+    return [f".meas tran h{label} find v({node}) at={at_s:g}" for label, node in held_nodes()]
+
+
+def state_of(values):
+    """Volts of every held node, by label, from the values of state_measures."""
+    missing = [label for label, _ in held_nodes() if f"h{label}".lower() not in values]
+    if missing:
+        raise ValueError(f"held node {missing[0]} was not measured")
+    return {label: values[f"h{label}".lower()] for label, _ in held_nodes()}
 
 
 def ties(code):
@@ -46,12 +69,20 @@ def ties(code):
 
 
 def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, saves=(),
-         control=()):
+         control=(), state=None):
     """Transient of the array in hold to END_S seconds.
 
     HS comes from the generator at CODE, or from the bench as a PWL of
     (seconds, fraction of vdd) HS_POINTS. The node `lost` counts the cells
     that no longer hold PATTERN.
+
+    With STATE (label to volts, from state_of) the run instead starts from
+    the operating point of that state: every VG is held at its value by .ic
+    and every cell's Q, QB and A is guessed by .nodeset, the supplies and
+    pins at their hold levels from the start. Holding the cell nodes too
+    made the supply current meaningless, because a high node sits within
+    nanovolts of vdda and ten digits of its value move an on pull-up's
+    current by more than the cell's leakage.
     """
     if (code is None) == (hs_points is None):
         raise ValueError("HS needs exactly one of a code and a bench waveform")
@@ -60,13 +91,16 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
     lines = ["* critail array in hold", f".include {corner['header']}",
              f".include {corner['netlist']}"] + [f".include {ROOT / p}" for p in UPPER_LEVELS]
     lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol=1e-18")
-    lines += [f"vvdda vdda 0 pwl(0 0 {RAMP_S:g} {vdd})", f"vvdd vdd 0 pwl(0 0 {RAMP_S:g} {vdd})"]
+    def ramp(value):
+        return f"{value:.6g}" if state else f"pwl(0 0 {RAMP_S:g} {value:.6g})"
+
+    lines += [f"vvdda vdda 0 {ramp(vdd)}", f"vvdd vdd 0 {ramp(vdd)}"]
 
     # pins through the source resistance, as Norton sources for the reason
     # that measure/stimulus.py gives
     for name, level in ties(code).items():
         if level:
-            lines.append(f"i{name} 0 {name} pwl(0 0 {RAMP_S:g} {level * vdd / ohms:.6g})")
+            lines.append(f"i{name} 0 {name} {ramp(level * vdd / ohms)}")
         lines.append(f"r{name} {name} 0 {ohms}")
     if code is not None:
         lines.append("xbias code0 code1 code2 code3 hold hs vdd 0 critail_holdbias")
@@ -82,14 +116,22 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
     lines.append(f"xarr {wwl} {rwl} hs {din} {dout} wden pchb le leb vdda vdd 0 critail_array")
     lines += [f"cdout{column} dout{column} 0 {stimulus.DOUT_LOAD_FF}f" for column in range(COLUMNS)]
 
-    # written state, seeded through 1 mS from each high node and ramped away
-    lines.append(f"vseed seed 0 pwl(0 1 {SEED_S * 0.7:g} 1 {SEED_S:g} 0)")
+    # written state, seeded through 1 mS from each high node and ramped away,
+    # or the held nodes of STATE
+    if state:
+        names = dict(held_nodes())
+        lines += [f".{'ic' if label.startswith('vg') else 'nodeset'} v({names[label]})={volts:.10g}"
+                  for label, volts in state.items()]
+    else:
+        lines.append(f"vseed seed 0 pwl(0 1 {SEED_S * 0.7:g} 1 {SEED_S:g} 0)")
     lost = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             high, low = ("qb", "q") if (pattern[row] >> column) & 1 else ("q", "qb")
             high, low = cell(row, column, high), cell(row, column, low)
-            lines.append(f"bseed{row}_{column} {high} 0 i=1e-3*v(seed)*(v({high})-v(vdda))")
+            if not state:
+                lines.append(f"bseed{row}_{column} {high} 0 "
+                             f"i=1e-3*v(seed)*(v({high})-v(vdda))")
             lost.append(f"(v({low})>v({high}))")
     lines.append("blost lost 0 v=" + "+".join(lost[:8]))
     for start in range(8, len(lost), 8):
@@ -98,8 +140,9 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
 
     vgs = " ".join(f"v(xarr.vg{row})" for row in range(ROWS))
     lines.append(f".save v(hs) i(vvdda) i(vvdd) v(lost) {vgs} " + " ".join(saves))
-    lines.append(f".tran 1n {end_s:g} 0 {MAX_STEP_S:g} uic")
+    lines.append(f".tran 1n {end_s:g} 0 {MAX_STEP_S:g}" + ("" if state else " uic"))
     if control:
-        lines += [".control", "run"] + list(control) + [".endc"]
+        # without quit, batch mode runs the analysis again after the block
+        lines += [".control", "run"] + list(control) + ["quit", ".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"

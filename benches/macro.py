@@ -6,19 +6,22 @@
 import os
 import random
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import readback, spice, stimulus, trimcodes  # noqa: E402
-from measure.holdop import floor_lines, read_floor  # noqa: E402
 from measure.stimulus import Cycle, Schedule  # noqa: E402
 
 ROWS = 16
 GMIN = 1e-17
 STEP_NS = 0.1
 MAX_STEP_NS = 1.0
+# A restart spends most of its time in 1 us of hold with nothing moving; the
+# truncation error and the clock's breakpoints set its steps at the edges.
+RESTART_MAX_STEP_NS = 20.0
 # VG charges from the row's leakage alone, in seconds at the cold corners
 SETTLE_NS = 100e9
 SETTLE_MAX_STEP_NS = 5e9
@@ -134,6 +137,13 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
     if hold:
         # gear, because trapezoidal steps of a second ring in the supply current
         lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol=1e-18")
+    elif state is not None:
+        # With 784 nodes held by .ic every Newton iteration of the operating
+        # point costs about a second. At KLU's default pivot tolerance it took
+        # 200 iterations; at pivrel 0.1 gmin stepping solves either pattern in
+        # about a minute, where direct Newton failed on one of them first
+        # (doc/notes/wake-up-restart.rst).
+        lines.append(".option num_threads=1 klu pivrel=0.1 noopiter")
     else:
         lines.append(".option num_threads=1 klu")
     lines += stimulus.dut_lines()
@@ -152,7 +162,7 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
     saved += [f"v({stimulus.cell_node(row, column, node)})"
               for row in range(ROWS) for column in range(stimulus.WIDTH) for node in ("q", "qb")]
     lines.append(".save " + " ".join(dict.fromkeys(saved)))
-    max_step = SETTLE_MAX_STEP_NS if hold else MAX_STEP_NS
+    max_step = SETTLE_MAX_STEP_NS if hold else RESTART_MAX_STEP_NS if state else MAX_STEP_NS
     start = " uic" if power_up else ""
     lines.append(f".tran {STEP_NS}n {stop:.15g}n 0 {max_step:g}n{start}")
     for index, (row, time_ns) in enumerate(schedule.reads):
@@ -208,9 +218,12 @@ def enter_hold(schedule):
 
 
 def settle_measures(settled_ns):
-    """Hold current, held nodes and VG drift of the settled hold state."""
-    lines = [f".meas tran ihold find i(vvdda) at={settled_ns:.15g}n"]
-    lines += state_measures("h", settled_ns, CELL_NODES)
+    """Held nodes and VG drift of the settled hold state.
+
+    The macro's supply current in hold is not measured here: hold_leakage
+    measures the array's, through a probe that resolves it at every corner.
+    """
+    lines = state_measures("h", settled_ns, CELL_NODES)
     for row in range(ROWS):
         for name, at in (("vghalf", settled_ns / 2), ("vgend", settled_ns)):
             lines.append(f".meas tran {name}{row} find v({vg_node(row)}) at={at:.15g}n")
@@ -226,19 +239,18 @@ def probes_for_hold():
 
 
 def settled(values, strict=True):
-    """Hold current (A), stored words and VG drift (V) of a settled hold state.
+    """Stored words and VG drift (V) of a settled hold state.
 
     With STRICT a VG that still moves fails the run, because its figures
     would not be those of the hold state.
     """
-    current = -spice.require(values, ["ihold"])[0]
     words = stored_of(values, "h")
     drift = max(abs(a - b) for a, b in zip(
         spice.require(values, [f"vghalf{row}" for row in range(ROWS)]),
         spice.require(values, [f"vgend{row}" for row in range(ROWS)])))
     if strict and drift > DRIFT_LIMIT_V:
         raise spice.SimulationError(f"VG still moved {drift * 1e3:.1f} mV late in hold")
-    return current, words, drift
+    return words, drift
 
 
 def settled_state(values):
@@ -324,7 +336,7 @@ def write_run(corner, code, name, pattern, start, read_each):
 
 
 def settle_run(corner, code, name, stored, gmin=GMIN, control=(), strict=True):
-    """Hold entry alone; returns current, words, drift, values and log."""
+    """Hold entry alone; returns words, drift, values and log."""
     schedule = Schedule(hold=0, code=code)
     settled_ns = enter_hold(schedule)
     schedule.wait(1.0)
@@ -373,21 +385,23 @@ def main():
     first, second = patterns(choice)
     one, two = run_names(choice)
 
-    # first pattern over its inverse, every row read in the cycle after its write
-    before, written = write_run(corner, code, f"write_{one}", first, second, True)
-    current, in_hold, drift_1, values, log = settle_run(corner, code, f"settle_{one}", written,
-                                                        control=floor_lines())
-    current_tenth, _, _, _, _ = settle_run(corner, code, "settle_tenth_gmin", written,
-                                           gmin=GMIN / 10)
-    floor = read_floor(log, GMIN)
-    after_1, held, error_1, moved_1 = restart_run(corner, code, f"restart_{one}", first,
-                                                  settled_state(values))
+    def chain(name, pattern, start, read_each):
+        """Write PATTERN over START, settle hold, restart and read every row."""
+        errors, written = write_run(corner, code, f"write_{name}", pattern, start, read_each)
+        in_hold, drift, values, _ = settle_run(corner, code, f"settle_{name}", written)
+        after, _, error, moved = restart_run(corner, code, f"restart_{name}", pattern,
+                                             settled_state(values))
+        return errors, in_hold, drift, after, error, moved
 
-    # the inverse over the first, adjacent rows written back to back
-    _, written = write_run(corner, code, f"write_{two}", second, held, False)
-    _, in_hold_2, drift_2, values, _ = settle_run(corner, code, f"settle_{two}", written)
-    after_2, _, error_2, moved_2 = restart_run(corner, code, f"restart_{two}", second,
-                                               settled_state(values))
+    # The first pattern is written over its inverse, every row read in the
+    # cycle after its write; the inverse is written over the first pattern,
+    # adjacent rows back to back. The two chains share nothing, so they run
+    # side by side, one ngspice process each.
+    with ThreadPoolExecutor(2) as pool:
+        run_1 = pool.submit(chain, one, first, second, True)
+        run_2 = pool.submit(chain, two, second, first, False)
+        before, in_hold, drift_1, after_1, error_1, moved_1 = run_1.result()
+        _, in_hold_2, drift_2, after_2, error_2, moved_2 = run_2.result()
 
     # a cell lost in a settling run counts as read wrong even where the restart read it right
     lost_1 = bit_difference(in_hold, first)
@@ -401,9 +415,6 @@ def main():
     print(f"vg_drift_mv = {max(drift_1, drift_2) * 1e3:.4g}")
     print(f"restart_error_mv = {max(error_1, error_2) * 1e3:.4g}")
     print(f"hold_drift_mv = {max(moved_1, moved_2) * 1e3:.4g}")
-    print(f"hold_current_na = {current * 1e9:.6g}")
-    print(f"gmin_floor_na = {floor * 1e9:.6g}")
-    print(f"gmin_change_pct = {100 * abs(current_tenth - current) / abs(current):.4g}")
     print(f"power_up_runs = {POWER_UPS[0]}")
     print(f"bit_errors = {errors}")
 

@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/trim_sweep.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 TABLE = ROOT / "benches" / "trim_codes.csv"
-FIGURES = re.compile(r"^trim_sweep (\S+): (.*)$", re.MULTILINE)
 
 HEADER = """\
 # Hold code of each corner, written by `make trim-codes` (benches/trim_codes.py
@@ -27,15 +26,11 @@ HEADER = """\
 
 
 def sweep(corner):
-    done = subprocess.run(["signoff", "sim", CONFIG, "trim_sweep", "--corner", corner,
-                           "--out", f"build/signoff/sweep_{corner}"],
-                          cwd=ROOT, capture_output=True, text=True)
-    match = FIGURES.search(done.stdout)
-    figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", match.group(2))) if match else {}
-    if "trimmed_code" not in figures:
-        tail = (match.group(2) if match else done.stdout.strip()[-300:])
-        return corner, None, tail
-    return corner, figures, ""
+    """Run the sweep at CORNER; its figures are read from the run's own log."""
+    subprocess.run(["signoff", "sim", CONFIG, "trim_sweep", "--corner", corner,
+                    "--out", f"build/signoff/sweep_{corner}"],
+                   cwd=ROOT, capture_output=True, text=True)
+    return collected(corner)
 
 
 def collected(corner):

@@ -35,8 +35,8 @@ marked as not covered stays on the pending list until its part is built.
      - Hold runs use gmin 1e-17 and abstol 1e-18, print the floor gmin times the sum of
        junction voltages and the change at gmin/10, and fail on ngspice's transient
        operating point.
-     - hold_leakage (row hold_gmin, at most 5% at tt and ss_cold) and the macro bench's
-       gmin_floor_na and gmin_change_pct.
+     - hold_leakage (row hold_gmin, at most 5% at tt and ss_cold), which also fails a
+       trimmed current that is not above its gmin floor.
    * - 3
      - A PMOS share of a third of the ungated leakage caps the leakage ratio near 1.
      - serious
@@ -147,3 +147,92 @@ marked as not covered stays on the pending list until its part is built.
      - The macro bench reads every row of the first pattern in the cycle directly after its
        write, before hold, and counts those bits in macro.bit_errors.
      - macro bench at every corner (write_read_errors within bit_errors).
+
+2 Findings on the first cut
+===========================
+
+The first cut was reviewed by reading its netlists and benches, by rerunning its benches at
+single corners with their waveforms, by a clean-clone CI run and by macro runs on data
+patterns that its own benches did not use. Its findings continue the numbering at 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Hold SNM follows the supply left across the cells (about 210 mV at 1.1 V, 100 mV at
+       0.8 V, 30 mV at 0.5 V for a stored 1), and with steps of vdd/72 the lowest retaining
+       code plus two left 0.47 to 0.87 V at tt, ff_hot and sf_cold.
+     - serious
+     - A ladder of 200 units whose taps were placed from VG, supply current and SNM measured
+       against a continuous HS at every corner (doc/holdbias.rst, doc/curves), and the
+       trim codes swept again with it.
+     - butterfly at every corner (hold_snm, 30 samples); `make curves` with its results in
+       doc/curves; `make trim-codes` (benches/trim_codes.csv).
+   * - 19
+     - M7 as a pfet gated by QB held node A at vdda in every cell storing 0, so M8 leaked
+       into VG across the full supply.
+     - moderate
+     - M7 is an nfet_01v8 from vdda to A gated by RWL, of minimum width; the pull-ups are
+       pfet_01v8 of L 0.5 um (doc/notes/pull-ups.rst).
+     - hold_leakage and butterfly at every corner; column_read's read_zero_margin row (a
+       stored 0 read beside 15 discharging columns).
+   * - 20
+     - The trapezoidal wake-up after 100 s of hold at gmin 1e-17 stopped with 'timestep too
+       small' at sf_cold, and at tt and ff_hot on other data patterns.
+     - serious
+     - The wake-up restarts from the settled hold state at ordinary tolerances, with .ic on
+       every cell's Q, QB and A and every VG, and fails unless the operating point keeps
+       each held node within 1 mV (doc/notes/wake-up-restart.rst).
+     - macro at every corner (readback, with restart_error_mv and hold_drift_mv printed),
+       and at tt on a second data pattern outside CI (benches/macro_pattern.toml).
+   * - 21
+     - hold_leakage at ss_cold reported I(vdda) = -1.1 pA as its figure.
+     - serious
+     - The branch current of the supply source was wrong at the cold corners, while the
+       devices' own currents summed to a positive figure. Each supply now feeds the array
+       through a probe resistor whose current is the figure, and a current that is not
+       above the gmin floor fails the bench (doc/notes/cold-supply-current.rst).
+     - hold_leakage at every corner, which prints every source's current and their sum.
+   * - 22
+     - Every leaf schematic was a grid of unwired devices joined by labels, typed out by a
+       general schematic writer.
+     - moderate
+     - The bit cell and the sense stage are drawn by hand with wires in the usual
+       arrangement and edited directly; their generators are gone. The other leaf cells are
+       still typed out by cells/gen.
+     - LVS of the drawn bit cell and sense stage against these schematics in
+       critail_column; the other leaf cells are not covered yet.
+   * - 23
+     - Three steps above the edge could leave almost no gating at ff, 105 C.
+     - serious
+     - Taps placed for both ends of the trim's range (finding 18), and the ungated share of
+       the leakage budgeted at a tenth (doc/notes/pull-ups.rst).
+     - trim sweep records each corner's edge (benches/trim_codes.csv); hold_leakage at every
+       corner; the crossing at ff, 105 C and 1.62 V (doc/crossings.rst).
+   * - 24
+     - The model's VG balance made the tail carry current that bypasses it, so the model
+       found no root at fs_hot and code 0.
+     - serious
+     - n1 I1 + n0 I0 = I_MG + I_jVG at VG, the high-side junctions adding to the supply
+       current only.
+     - Not covered yet: the model and its bench are pending.
+   * - 25
+     - The macro bench overran its time budget at ss_cold.
+     - moderate
+     - The restart of finding 20 replaces the trapezoidal run through 100 s of hold; the
+       restart's operating point solves at pivrel 0.1, and the gmin check of the hold
+       current moved to hold_leakage.
+     - doc/runtimes.rst gives each bench's time at its slowest corner and the CI time.
+   * - 26
+     - One cell flipping in hold collapsed its whole row, and the butterfly bench measured
+       the second polarity in the collapsed row.
+     - serious
+     - Each polarity is pushed from its own settled hold state, and the SNM of a push is the
+       noise at which the row loses its first bit (doc/notes/row-collapse.rst).
+     - butterfly at every corner, which prints which bit was lost first.
