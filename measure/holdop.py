@@ -65,7 +65,8 @@ def off_shares(values, devices, vdd):
     printed. A MOS is off when its gate is within a third of vdd of the
     terminal that acts as its source, the lower one for an nfet and the
     higher one for a pfet. An extracted netlist names either terminal first,
-    so vgs alone does not tell.
+    so vgs alone does not tell. ngspice prints a pfet's vgs and vds with the
+    sign of its type, positive where it conducts, so one rule serves both.
     """
     pmos = nmos = 0.0
     for name, kind in devices:
@@ -76,11 +77,7 @@ def off_shares(values, devices, vdd):
         except KeyError:
             raise ValueError(f"no operating point printed for {name}") from None
         gate_drain = gate_source - drain_source
-        if kind == "p":
-            drive = max(-gate_source, -gate_drain)
-        else:
-            drive = max(gate_source, gate_drain)
-        if drive >= vdd / 3:
+        if max(gate_source, gate_drain) >= vdd / 3:
             continue
         if kind == "p":
             pmos += abs(current)

@@ -176,11 +176,12 @@ def test_junction_volts_refuses_ragged_or_empty_tables():
 
 
 def test_off_shares_split_pfets_from_nfets():
+    # a pfet's vgs and vds as ngspice prints them, with the sign of its type
     devices = [("m.a.msky130_fd_pr__pfet_01v8_hvt", "p"), ("m.b.msky130_fd_pr__nfet_01v8", "n"),
                ("m.c.msky130_fd_pr__nfet_01v8", "n")]
     values = {"@m.a.msky130_fd_pr__pfet_01v8_hvt[id]": -3e-12,
               "@m.a.msky130_fd_pr__pfet_01v8_hvt[vgs]": 0.0,
-              "@m.a.msky130_fd_pr__pfet_01v8_hvt[vds]": -1.8,
+              "@m.a.msky130_fd_pr__pfet_01v8_hvt[vds]": 1.8,
               "@m.b.msky130_fd_pr__nfet_01v8[id]": 5e-12, "@m.b.msky130_fd_pr__nfet_01v8[vgs]": 0.0,
               "@m.b.msky130_fd_pr__nfet_01v8[vds]": 1.8,
               "@m.c.msky130_fd_pr__nfet_01v8[id]": 1e-4, "@m.c.msky130_fd_pr__nfet_01v8[vgs]": 1.8,
@@ -198,9 +199,9 @@ def test_off_shares_take_the_source_from_either_terminal():
     devices = [("m.d.msky130_fd_pr__nfet_01v8", "n"), ("m.e.msky130_fd_pr__pfet_01v8", "p")]
     values = {"@m.d.msky130_fd_pr__nfet_01v8[id]": -2e-12, "@m.d.msky130_fd_pr__nfet_01v8[vgs]": -1.8,
               "@m.d.msky130_fd_pr__nfet_01v8[vds]": -1.8,
-              # an on pfet listed with its source at the low end
+              # an on pfet listed with its source at the low end, signs of its type
               "@m.e.msky130_fd_pr__pfet_01v8[id]": 1e-5, "@m.e.msky130_fd_pr__pfet_01v8[vgs]": 0.0,
-              "@m.e.msky130_fd_pr__pfet_01v8[vds]": 1.8}
+              "@m.e.msky130_fd_pr__pfet_01v8[vds]": -1.8}
     pmos, nmos = holdop.off_shares(values, devices, 1.8)
     assert nmos == pytest.approx(2e-12)
     assert pmos == 0.0

@@ -32,12 +32,25 @@ device sum (4.513 pA).
 Fix
 ---
 
-Each supply of the hold benches feeds the array through a probe resistor, and the figure is
-the resistor's current, formed in the deck as a node of one volt per ampere
-(benches/holdarray.py). The resistor is 100 kohm at -40 C, where the array draws picoamps and
-100 ohms stalled the time step at ss_cold, and 100 ohms elsewhere; vdd keeps 100 ohms wherever
-the hold-bias generator draws its 1.5 uA from it. At -40 C the seed that holds the written
-state lasts 10 us, until vdda has come up through its probe. hold_leakage prints every
-source's current (vdda, vdd and the sum of the driven pins) and their sum, and it fails when
-the trimmed current is not above the gmin floor, so a negative or unresolved current can no
-longer become a figure.
+hold_leakage now takes the supply current at the operating point of the settled state, not in
+the settling transient. After the 100 s Gear transient a second run solves the operating
+point with every row's VG held at its settled value by `.ic` and every cell's Q, QB and A
+guessed by `.nodeset`, and reads I(vdda) there, where no integration formula enters. At tt
+that gave 77.4 pA in total at code 4 and 4735 pA at code 15, against 80.6 pA and 4735 pA from
+the transient's branch current, which is trusted at the warm corners; at sf_cold and code 5 it
+gave +2.64 pA where the transient read -1.08 pA (scratch runs of the hold_leakage decks, on
+the schematic periphery with the extracted bit cell). hold_leakage prints every source's
+current at that operating point (vdda, vdd and the sum of the driven pins) and their sum, and
+it fails when the trimmed current is not above the gmin floor, so a negative or unresolved
+current can no longer become a figure.
+
+Two other ways were tried and dropped:
+
+1. A probe resistor in series with vdda, its current the figure. At -40 C every value from
+   1 kohm to 10 Mohm made the hold transient run ten to a hundred times slower than with the
+   source on vdda (1 s of hold at ss_cold and code 6 took minutes instead of 5.5 s), and
+   100 ohms stopped with 'timestep too small' at ss_cold. With vdda a free node, every Newton
+   iteration moves it slightly, and the devices on it must then meet abstol 1e-18 again.
+2. Holding Q, QB and A by `.ic` as well as VG in the operating point. The supply current then
+   read -0.52 pA at tt and code 4: a high node sits within nanovolts of vdda, and the ten
+   digits of its printed value move an on pull-up's current by more than a cell's leakage.
