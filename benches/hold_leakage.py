@@ -31,6 +31,8 @@ BITS = holdarray.ROWS * holdarray.COLUMNS
 SETTLE_S = 100.0
 # the operating point of the settled state is followed by this much transient
 DC_END_S = 1e-9
+# corners of the project's row hold_gmin, where the run at gmin / 10 is made
+GMIN_CORNERS = ("tt", "ss_cold")
 # VG may move this much over the second half of the settling time
 DRIFT_LIMIT_V = 0.005
 
@@ -131,10 +133,12 @@ def main():
         corner, code, pattern, "hold_trimmed", control=holdop.floor_lines(), sources=True)
     ungated, lost_ungated, _, values, _ = settle(
         corner, 15, pattern, "hold_ungated", control=holdop.device_lines(devices))
-    tenth, lost_tenth, _, _, _ = settle(corner, code, pattern, "hold_trimmed_tenth_gmin",
-                                       gmin=holdarray.GMIN / 10)
+    tenth = lost_tenth = None
+    if corner["name"] in GMIN_CORNERS:
+        tenth, lost_tenth, _, _, _ = settle(corner, code, pattern, "hold_trimmed_tenth_gmin",
+                                           gmin=holdarray.GMIN / 10)
 
-    lost = lost_trimmed + lost_ungated + lost_tenth
+    lost = lost_trimmed + lost_ungated + (lost_tenth or 0)
     print(f"pattern_errors = {lost}")
     if lost:
         # a flipped cell leaks differently, so the figure would mean nothing
@@ -161,7 +165,8 @@ def main():
     print(f"ungated_na = {ungated * 1e9:.6g}")
     print(f"pmos_share_pct = {100 * pmos / (ungated * BITS):.4g}")
     print(f"nmos_share_pct = {100 * nmos / (ungated * BITS):.4g}")
-    print(f"gmin_change_pct = {100 * abs(tenth - trimmed) / abs(trimmed):.4g}")
+    if tenth is not None:
+        print(f"gmin_change_pct = {100 * abs(tenth - trimmed) / abs(trimmed):.4g}")
     print(f"trimmed_na = {trimmed * 1e9:.6g}")
     print(f"ratio = {ungated / trimmed:.6g}")
 

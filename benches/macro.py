@@ -180,6 +180,12 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
 
 # ---------------------------------------------------------------- hold entry
 OP_FAILED = "operating point could not be simulated"
+# Corners where no operating point of the whole macro converges at gmin 1e-17,
+# so that every hold run powers up from zero (run_hold). Trying the operating
+# point first cost 2 minutes a run there, and a hold run that powers up takes
+# about 6 minutes, so at these corners the bench's two chains of runs go side
+# by side, one more ngspice process of 2.5 GB for the length of the bench.
+POWER_UP_CORNERS = ("ss_cold",)
 # hold runs of this process that had to power up, printed by the benches
 POWER_UPS = [0]
 
@@ -194,12 +200,13 @@ def run_hold(corner, name, build):
     everywhere failed at ff_hot and sf_cold, with 'timestep too small' at
     the hold edge.
     """
-    try:
-        return spice.run(build(False), name, corner["dir"]), 0
-    except spice.SimulationError:
-        log = (corner["dir"] / f"{name}.log").read_text()
-        if OP_FAILED not in log:
-            raise
+    if corner["name"] not in POWER_UP_CORNERS:
+        try:
+            return spice.run(build(False), name, corner["dir"]), 0
+        except spice.SimulationError:
+            log = (corner["dir"] / f"{name}.log").read_text()
+            if OP_FAILED not in log:
+                raise
     return spice.run(build(True), name, corner["dir"]), 1
 
 
@@ -395,9 +402,9 @@ def main():
 
     # The first pattern is written over its inverse, every row read in the
     # cycle after its write; the inverse is written over the first pattern,
-    # adjacent rows back to back. The two chains share nothing, so they run
-    # side by side, one ngspice process each.
-    with ThreadPoolExecutor(2) as pool:
+    # adjacent rows back to back. The two chains share nothing; where hold
+    # runs power up they run side by side.
+    with ThreadPoolExecutor(2 if corner["name"] in POWER_UP_CORNERS else 1) as pool:
         run_1 = pool.submit(chain, one, first, second, True)
         run_2 = pool.submit(chain, two, second, first, False)
         before, in_hold, drift_1, after_1, error_1, moved_1 = run_1.result()

@@ -8,9 +8,12 @@ sits at a trimmed code from a res_high_po string, the row's virtual ground VG ri
 row's leakage equals the tail's, and every cell keeps its data across vdda minus VG. The main
 figure is hold leakage per bit after trim.
 
-This release is the whole macro as first-cut transistors (schematics with estimated wire
-loads) doing its job at the typical corner, with a testbench for every transistor row of the
-specification. Nothing is drawn yet, and the model and the trim controller do not exist yet.
+This release is the whole macro as transistors with its core drawn: the bit cell, the sense
+stage and the column of 16 cells are laid out in Magic, DRC-clean and LVS-matched, and every
+bench that uses them simulates their extraction. The row driver, decoder, write driver,
+controller and hold-bias generator are still schematics with estimated wire loads. There is a
+testbench for every transistor row of the specification; the model and the trim controller do
+not exist yet.
 
 ## 1 Block diagram
 
@@ -24,19 +27,26 @@ specification. Nothing is drawn yet, and the model and the trim controller do no
  dout[15:0] <-- output latch <-- skewed inverter <-- RBL precharge + RBL
 ```
 
-Leaf cells are xschem schematics in cells/ (typed out by the generators in cells/gen/), and
-the upper levels are SPICE in netlist/ (critail_column.sp and critail_array.sp typed out by
-netlist/gen_netlists.py with the row tail critail_tail.sp, critail_decoder.sp by netlist/gen_decoder.py, critail.sp written by
-hand). The macro's pins are those of section 3 of the critail architecture.
+Leaf cells are xschem schematics in cells/. The bit cell and the sense stage are drawn by
+hand, wired in the usual arrangement, and edited directly; the other leaf cells are still
+typed out by the generators in cells/gen/. The upper levels are SPICE in netlist/
+(critail_column.sp and critail_array.sp typed out by netlist/gen_netlists.py with the row
+tail critail_tail.sp, critail_decoder.sp by netlist/gen_decoder.py, critail.sp written by
+hand). The layout scripts are in layout/ (one per drawn cell, run by `make layout`). The
+macro's pins are those of section 3 of the critail architecture.
 
-The first cut departs from the plan in two places, each with a design note:
+The design departs from the plan where a design note gives the reason:
 
 | Change | Reason | Note |
 |---|---|---|
 | M1, M2 and M8 are nfet_01v8_lvt of W 3 um in two fingers, M9 an nfet_01v8_lvt of W 0.42 um | at fs_hot the n+ junctions, which the tail does not gate, leaked as much as nfet_01v8 channels, capping the leakage ratio at 1.1 | doc/notes/junction-floor.rst |
+| M3 and M4 are pfet_01v8 of W 0.42 um and L 0.5 um, not pfet_01v8_hvt | hvt pull-ups barely conduct at the 0.5 to 1 V left across the cells in hold, which closed the butterfly | doc/notes/pull-ups.rst |
 | Hold is entered by letting VG settle for 100 s in a transient, not from a .nodeset operating point | nodesets on 512 nodes cost a second per Newton step and converged to the metastable state | doc/notes/hold-entry.rst |
+| The wake-up and reads restart from the settled hold state, with .ic on every Q, QB, A and VG | the wake-up in the same run as the 100 s hold stopped with 'timestep too small' | doc/notes/wake-up-restart.rst |
+| Hold leakage is read at the operating point of the settled state | the supply's branch current in the settling transient was wrong by picoamps at -40 C | doc/notes/cold-supply-current.rst |
 
-The other design failures met on the way are in doc/notes/ (hold SNM, the supply current at the cold corners, the wake-up at sf_cold), and each block has its note in doc/.
+The other design failures met on the way are in doc/notes/ (hold SNM, a cell lost in hold
+taking its row), and each block has its note in doc/.
 
 ## 2 Results
 
