@@ -117,7 +117,6 @@ CHECKS = {
         Check("trimmed_na", "max", 5, "nA", SPECIFICATION),
         Check("pattern_errors", "max", 0, "cells", "project row"),
         Check("ungated_na", unit="nA"),
-        Check("gmin_change_pct", unit="%"),
     ],
     "macro": [
         Check("trim_code", "code", basis="the code applied"),
@@ -126,7 +125,7 @@ CHECKS = {
         Check("hold_state_errors", unit="bits"),
         Check("hold_read_errors", unit="bits"),
         Check("restart_error_mv", unit="mV"),
-        Check("hold_current_na", unit="nA"),
+        Check("hold_drift_mv", unit="mV"),
     ],
 }
 

@@ -226,8 +226,9 @@ patterns that its own benches did not use. Its findings continue the numbering a
      - The macro bench overran its time budget at ss_cold.
      - moderate
      - The restart of finding 20 replaces the trapezoidal run through 100 s of hold; the
-       restart's operating point solves at pivrel 0.1, and the gmin check of the hold
-       current moved to hold_leakage.
+       restart's operating point solves at pivrel 0.1 by gmin stepping, the gmin check of
+       the hold current moved to hold_leakage, and at ss_cold, where every hold run powers
+       up, the bench's two chains of runs go side by side.
      - doc/runtimes.rst gives each bench's time at its slowest corner and the CI time.
    * - 26
      - One cell flipping in hold collapsed its whole row, and the butterfly bench measured

@@ -21,8 +21,21 @@ the whole row, so a stored 0 (QB low) gives way first.
 Fix
 ---
 
-None yet. The trim rule is the specification's, so the SNM must come from the cell or the
-ladder: a cell whose retention edge lies lower, a stronger M7 keeper so that M8's current does
-not reach VG, or larger steps of the ladder near the edge. Each is a change of the cell or the
-generator that needs the sweep, the leakage ratio and the SNM run again, and none was tried in
-this release. The row stays pending with its figure.
+Three changes were made, each measured with the butterfly bench at the trimmed code:
+
+1. M7 became the RWL-gated nfet read pull-up of the plan, so that a cell storing 0 no longer
+   holds node A at vdda and M8 no longer leaks into VG across the full supply (design review,
+   finding 19). At tt and code 4 of the old ladder VG fell from 1.18 to 1.06 V and the nominal
+   SNM rose from 85 to 103 mV, still short of 120 mV at mean minus 3 sigma.
+2. The pull-ups became pfet_01v8 of L 0.5 um instead of long hvt devices
+   (doc/notes/pull-ups.rst), which restore the high node at half a volt across the cell.
+3. The hold-bias ladder was redrawn as 200 units with taps placed from the hold curves of
+   every corner (doc/holdbias.rst, doc/curves), so that two codes above each corner's edge
+   leave enough supply across the cells for 120 mV at mean minus 3 sigma.
+
+With all three, and the trim codes swept again on the new ladder, hold_snm (mean minus
+3 sigma of 30 mismatch samples, pushes from each polarity's own settled hold) reads 130.1 mV
+at tt (code 4), 131.5 mV at ff_hot (code 6), 169.1 mV at fs_hot (code 2) and 176.3 mV at
+sf_cold (code 7), on the schematic periphery with the extracted bit cell (runs of
+`signoff sim signoff/critail.toml butterfly --corner CORNER`). The sign-off run's figures of
+every corner, ss_cold included, are in the README.

@@ -90,28 +90,31 @@ whole CI run took 19 to 20 minutes on 8 cores; doc/runtimes.rst gives each bench
 
 ## 4 Use
 
-The project needs `signoff`, the sign-off command installed on this machine, besides xschem
-and ngspice. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list (signoff/pending).
+The project needs `signoff`, the sign-off command installed on this machine, besides xschem,
+Magic, netgen and ngspice. Its last line is the verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
 
 On a fresh machine, set up and run the main job (the macro bench at tt, printing its
 figures), then the tests:
 
 ```
-python3 -m pip install pytest==8.3.4 && make macro
+python3 -m pip install pytest==8.3.4 && make netlists layout && make macro
 make test
 ```
 
-`make netlists` builds the leaf netlists from the schematics, `make trim-codes` remakes
-benches/trim_codes.csv from transistor sweeps, and `bash .ci/run` is the CI job: it builds
-everything, runs the tests, runs `signoff run signoff/critail.toml` whole, prints the pending
-list and fails on SIGNOFF FAIL.
+`make netlists` builds the leaf netlists from the schematics and `make layout` the drawn
+cells with Magic. Outside CI, `make trim-codes` remakes benches/trim_codes.csv from
+transistor sweeps, `make curves` the hold curves of doc/curves, and `make crossings` the
+crossing runs of doc/crossings.rst. `bash .ci/run` is the CI job: it builds everything, runs
+the tests, runs `signoff run` on signoff/critail.toml and signoff/critail_column.toml whole,
+prints the pending list and fails on SIGNOFF FAIL.
 
 ## 5 Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf-cell schematics and their generators |
+| cells/ | leaf-cell schematics, and the generators of those not yet drawn by hand |
+| layout/ | Magic scripts of the drawn cells and the script of the column picture |
 | netlist/ | upper levels and their generators |
 | benches/ | testbenches, the trim sweep and benches/trim_codes.csv |
 | measure/ | measurement code of the command benches |
