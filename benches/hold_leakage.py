@@ -119,7 +119,13 @@ def settle(corner, code, pattern, name, gmin=holdarray.GMIN, control=(), sources
     log = spice.run(with_measures(text, measures), f"{name}_dc", corner["dir"])
     values = spice.read_values(log)
     current = -spice.require(values, ["ihold"])[0]
-    lost = max(lost, round(spice.require(values, ["lost_dc"])[0]))
+    lost_dc = round(spice.require(values, ["lost_dc"])[0])
+    if lost_dc > lost:
+        # at ss_cold the operating point falls back to gmin stepping and lands
+        # in another state, so its current is not that of the settled hold
+        raise spice.SimulationError(
+            f"{name}_dc: the operating point lost {lost_dc} cells that the settled hold kept "
+            f"({lost}), so its supply current is not the hold current")
     return current / BITS, lost, drift, values, log
 
 

@@ -20,7 +20,18 @@ the rest of the macro is solved, then releases them for 1 us more of hold, the w
 read of every row. The run fails unless each held node at the operating point is within 1 mV
 of its settled value (restart_error_mv), and it prints how far any held node moved during the
 1 us of hold (hold_drift_mv). At tt on the checkerboard the restart read every row right with
-a restart error of 0 and a hold drift of 1.4 mV.
+a restart error of 0 and a hold drift of 1.4 mV (build/signoff/macro_tt).
+
+Second data pattern
+-------------------
+
+The bench's second pattern (SIGNOFF_PATTERN 1: a pseudo-random word per row from a fixed
+seed, then its inverse) was run once at tt outside CI with
+`signoff sim benches/macro_pattern.toml macro --corner tt --at pattern=1 --out
+build/signoff/macro_pattern`, on the schematic periphery with the extracted bit cell and sense
+stage, at code 4. It gave 0 wrong bits (0 on the reads after each write, 0 cells lost in
+either settled hold, 0 on the reads after either restart), a restart error of 0, a hold drift
+of 1.44 mV and a VG drift of 0.23 mV, in 11.2 minutes with its two chains side by side.
 
 Cost of the restart's operating point
 -------------------------------------
