@@ -299,8 +299,8 @@ def results_block(rows):
         runs.setdefault((row["bench"], row["crossing"], row["code"]), []).append(row)
     run_lines = []
     for (bench, crossing, _), group in runs.items():
-        results = {row["result"] for row in group}
-        status = "not run" if "not run" in results else "failed" if "fail" in results else "done"
+        outcomes = {row["result"] for row in group}
+        status = "not run" if "not run" in outcomes else "failed" if "fail" in outcomes else "done"
         folder = f"``{group[0]['run']}``" if group[0]["run"] else f"{bench} at {crossing}"
         run_lines.append([folder, group[0]["extracted"] or "-", group[0]["minutes"] or "-", status])
     recorded = [row for row in rows if row["result"] == "recorded"]

@@ -2,34 +2,54 @@
 critail run times
 =================
 
-1 Whole CI run
-==============
+1 Whole sign-off run
+====================
 
-`bash .ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, took 19.3
-minutes of wall-clock time and 102 minutes of CPU time in one run, and 20.3 and 112 minutes
-in the next, in which the macro bench at ss_cold hit its time-out of 20 minutes (now 30). The
-architecture's budget is 30 minutes on 8 cores and 100 on 2; at 112 CPU minutes a 2-core
-machine would take about an hour if the benches kept both cores busy.
+`signoff run -j 7 signoff/critail.toml` on this machine's 8 cores took 32.5 minutes of
+wall-clock time and 222 minutes of CPU time (run build/signoff/critail, the figures of the
+README). The critail architecture aims at 30 minutes for the whole of CI on 8 cores, so the
+macro configuration alone misses that aim by a few minutes. CI now runs eight jobs at a time,
+with the butterfly's short runs placed right after the macro bench so that they fill the cores
+that the macro leaves; that order was not yet measured in a whole run. The drawn column's
+configuration (critail_column) runs after it and adds a few minutes.
 
-2 Benches at tt
-===============
+The memory of the machine bounds the jobs as much as its cores do. Every ngspice run of the
+whole macro or the array holds about 2.5 GB of models, and while nine or more such runs,
+started by hand, shared the machine, one of them was ended by the kernel's out-of-memory
+killer. The macro bench therefore runs its two
+chains side by side only at ss_cold, and the configuration lists it first.
 
-The table gives wall-clock minutes of one bench at tt through `signoff sim`, measured while
-seven other simulations shared the cores.
+2 Benches in the sign-off run
+=============================
 
-============================================ =======
-Bench                                        Minutes
-============================================ =======
-macro                                        8.0
-hold_leakage                                 1.1
-butterfly, one sample without mismatch       0.1
-column_read                                  0.5
-power                                        1.5
-holdbias                                     0.1
-cell                                         0.1
-============================================ =======
+The table gives each bench's wall-clock minutes in that run, with seven jobs sharing the
+cores, at its slowest corner and at tt. The butterfly's figures are per mismatch sample, and
+each corner runs 30.
 
-The macro bench is the longest. It stays within the plan's 10 minutes a corner at tt, but at
-ss_cold, where every hold run powers up instead of solving an operating point, it took 19
-minutes in one CI run and more than 20 in the next, over that budget. The trim sweep of all five
-corners (`make trim-codes`) took about 26 minutes in parallel and is not part of CI.
+============ ============== =================== ======= =========
+Bench        Slowest corner Minutes there       At tt   Time-out
+============ ============== =================== ======= =========
+macro        tt             19.5                19.5    45
+hold_leakage ss_cold        5.4 (fails early)   2.9     30
+butterfly    ss_cold        2.4 a sample        0.35    5
+column_read  tt             1.0                 1.0     10
+power        tt             2.8                 2.8     10
+holdbias     every corner   under 0.1           --      --
+cell         every corner   under 0.1           --      --
+============ ============== =================== ======= =========
+
+The macro bench took 15.5 to 19.5 minutes at every corner, within half its time-out. Its
+restarts were the slow part before their operating point was solved at pivrel 0.1 by gmin
+stepping (doc/notes/wake-up-restart.rst). hold_leakage at ss_cold stops after its first
+operating point, which does not converge there (signoff/pending); a whole run of it took
+12 minutes on a loaded machine.
+
+3 Runs outside CI
+=================
+
+The trim sweep of one corner (`signoff sim benches/trim_sweep.toml trim_sweep`) took 5 to
+10 minutes at the warm corners and about 50 minutes at ss_cold, where every code near the edge
+settles slowly. `make crossings` took about 10 minutes for the block benches, and
+`python3 benches/crossings.py --codes` about 20 minutes for its three macro runs side by side.
+The macro bench on its second data pattern took 11.2 minutes at tt with its chains side by
+side.

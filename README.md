@@ -50,43 +50,51 @@ taking its row), and each block has its note in doc/.
 
 ## 2 Results
 
-The table gives each row of the specification with its figures, the bench that made them and
-its status. The report of a run (build/signoff/critail/report.json and spec/table.md) holds
-every corner's figure, and the rows that fail are listed in signoff/pending with their reasons.
+The table gives each row of the specification at each corner from one whole run of
+`signoff run -j 7 signoff/critail.toml` (build/signoff/critail, on this machine). The bit
+cell and the sense stage are simulated as extracted by Magic (capacitance only); the row
+driver, decoder, write driver, controller and hold-bias generator come from their schematics
+with estimated wire loads. Rows that fail are listed in signoff/pending with their reasons.
+The trimmed codes are 4 at tt, 6 at ss_cold, 6 at ff_hot, 7 at sf_cold and 2 at fs_hot
+(benches/trim_codes.csv, from `make trim-codes` on the same netlists).
 
-| Row | Figure | Limit | Run | Status |
-|---|---|---|---|---|
-| readback_tt | 0 wrong bits of 768 read (256 before hold, 512 after) at tt | 0 | macro | met |
-| readback | 0 at tt, ff_hot and fs_hot, 0 at ss_cold where it finished; no figure at sf_cold, where the wake-up run does not converge | 0 | macro | pending |
-| read_access | 0.654 ns at tt, 1.136 ns worst (ss_cold) | 5 ns, extracted | column_read | met on the schematic; the column is not drawn yet |
-| leakage_ratio | 220 at tt, 118 at ff_hot, 572 at sf_cold, 7.9 at fs_hot; -90 at ss_cold | at least 3 | hold_leakage | missed at ss_cold, pending |
-| leakage_fast_hot | 0.110 nA per bit at ff_hot | 5 nA | hold_leakage | met |
-| hold_snm | mean minus 3 sigma of 30 samples: 31 mV at tt, 191 at ss_cold, 3 at ff_hot, 78 at sf_cold, 16 at fs_hot | 100 mV | butterfly | missed, pending |
-| supply_power | 0.128 mW at tt | 0.3 mW | power | met |
-| bias_current | 1.305 uA worst (ff_hot) | 2 uA | holdbias | met |
-| model_agreement | no model yet | 25% | none | pending |
-| trim rows | no controller yet | | none | pending |
+| Row | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| readback (wrong bits, both patterns) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| hold_snm (mean minus 3 sigma of 30, mV) | 130.1 | 247.8 | 131.5 | 176.3 | 169.1 | at least 100 | met |
+| leakage_ratio | 61.2 | no figure | 41.9 | 8.91 | 6.26 | at least 3 (5 stretch) | pending at ss_cold |
+| trimmed hold leakage (pA per bit) | 0.302 | no figure | 229.8 | 0.0867 | 32.9 | 5000 at ff_hot | met at ff_hot |
+| ungated hold leakage (pA per bit) | 18.5 | 0.148 | 9634 | 0.773 | 206 | | |
+| read_access (ns) | 1.414 | 2.616 | 0.793 | 2.058 | 1.658 | at most 5 (3 stretch) | met |
+| read_zero_margin (mV) | 699.0 | 824.8 | 487.9 | 860.3 | 443.9 | at least 0 | met |
+| bias_current (uA, worst code) | 1.010 | 0.847 | 1.205 | 0.820 | 1.020 | at most 2 | met |
+| supply_power (mW) | 0.266 | | | | | at most 0.3 | met |
+| hold_gmin (% change at gmin / 10) | 0.0069 | no figure | | | | at most 5 | pending at ss_cold |
+| model_agreement, trim rows | | | | | | | not built, pending |
 
-Every figure comes from the schematic with estimated wire loads, from the CI run of
-`signoff run signoff/critail.toml` recorded in doc/runtimes.rst; a single bench is rerun with
-`signoff sim signoff/critail.toml BENCH --corner CORNER`. The trimmed codes are 4 at tt, 6 at
-ss_cold, 7 at ff_hot, 5 at sf_cold and 2 at fs_hot (benches/trim_codes.csv).
+At ss_cold the trimmed hold current has no resolved figure. The settling transient's branch
+current is wrong by picoamps at -40 C, and the operating point of the settled state, where
+hold_leakage reads the current at every other corner, does not converge there at gmin 1e-17
+(doc/notes/cold-supply-current.rst). The ungated figure at ss_cold comes from that operating
+point in a separate run of the bench (its code-15 settling converges).
 
-Further figures of the same runs at tt: the trimmed code is 4 (lowest retaining code 2), VG
-in hold is 1.18 V, the trimmed hold current is 0.126 pA per bit against 27.8 pA per bit with
-HS at the supply, the off-pfet channel share of the ungated leakage is below 0.001% and the
-off-nfet channel share 95% (the rest is junction leakage), the gmin floor is 0.22 fA per bit
-and the trimmed leakage moves by 0.018% when gmin is divided by 10. VG reaches 0.76 V at tt
-and 0.54 V at ss_cold while all 16 columns discharge their read bitlines.
+The macro bench restarts every wake-up from the settled hold state. In the same run the
+operating point of every restart reproduced each held node of the settled state (a restart error of 0 mV), and no
+held node moved more than 1.84 mV in the 1 us of hold that follows (ff_hot). On its second
+data pattern at tt the macro read back 0 wrong bits (doc/notes/wake-up-restart.rst). The
+drawn column, run alone in its own configuration (signoff/critail_column.toml), is
+DRC-clean, LVS-matched and meets read_access at every corner on its extraction; its planted
+contact slip is caught by LVS. The crossings between the corners are in doc/crossings.rst.
 
 The project's own rows are cell_write_read (one cell of each polarity written and read at tt,
 0 errors), dummy_read (no cell flips with WWL high and both write bitlines at vdda, at every
-corner) and hold_gmin (the gmin/10 change at tt and ss_cold).
+corner), read_zero_margin and hold_gmin.
 
 ## 3 Run times
 
-The macro bench takes 8 minutes at tt, the other benches between 0.1 and 1.5 minutes, and the
-whole CI run took 19 to 20 minutes on 8 cores; doc/runtimes.rst gives each bench.
+The macro bench takes 15.5 to 19.5 minutes a corner, and the whole macro configuration took
+32.5 minutes on 8 cores, over the 30 minutes that CI aims at; doc/runtimes.rst gives each
+bench at its slowest corner.
 
 ## 4 Use
 
