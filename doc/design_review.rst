@@ -194,11 +194,14 @@ patterns that its own benches did not use. Its findings continue the numbering a
    * - 21
      - hold_leakage at ss_cold reported I(vdda) = -1.1 pA as its figure.
      - serious
-     - The branch current of the supply source was wrong at the cold corners, while the
-       devices' own currents summed to a positive figure. Each supply now feeds the array
-       through a probe resistor whose current is the figure, and a current that is not
-       above the gmin floor fails the bench (doc/notes/cold-supply-current.rst).
-     - hold_leakage at every corner, which prints every source's current and their sum.
+     - The branch current of the supply source in the settling transient was wrong at the
+       cold corners, while the devices' own currents summed to a positive figure.
+       hold_leakage now reads the current at the operating point of the settled state, with
+       VG held by .ic, and fails when that operating point loses a cell or the current is not
+       above the gmin floor (doc/notes/cold-supply-current.rst).
+     - hold_leakage at every corner, which prints every source's current and their sum. At
+       ss_cold that operating point does not converge, so leakage_ratio has no figure there
+       and stays pending with its bound.
    * - 22
      - Every leaf schematic was a grid of unwired devices joined by labels, typed out by a
        general schematic writer.

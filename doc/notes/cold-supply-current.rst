@@ -44,6 +44,12 @@ current at that operating point (vdda, vdd and the sum of the driven pins) and t
 it fails when the trimmed current is not above the gmin floor, so a negative or unresolved
 current can no longer become a figure.
 
+At ss_cold the operating point does not converge directly at gmin 1e-17, and gmin stepping
+lands in another state of the array (128 cells lost, 1.3 uA drawn), also with itl1 500 and
+pivrel 0.1. hold_leakage fails there rather than print that current, so leakage_ratio and
+hold_gmin have no figure at ss_cold and stay pending with the bound that the other corners
+give. The ungated current there (code 15) converges and reads 0.148 pA per bit.
+
 Two other ways were tried and dropped:
 
 1. A probe resistor in series with vdda, its current the figure. At -40 C every value from
