@@ -5,13 +5,14 @@ critail run times
 1 Whole sign-off run
 ====================
 
-`signoff run -j 7 signoff/critail.toml` on this machine's 8 cores took 32.5 minutes of
-wall-clock time and 222 minutes of CPU time (run build/signoff/critail, the figures of the
-README). The critail architecture aims at 30 minutes for the whole of CI on 8 cores, so the
-macro configuration alone misses that aim by a few minutes. CI now runs eight jobs at a time,
-with the butterfly's short runs placed right after the macro bench so that they fill the cores
-that the macro leaves; that order was not yet measured in a whole run. The drawn column's
-configuration (critail_column) runs after it and adds a few minutes.
+`bash .ci/run` on a clean clone with an empty HOME took 26.4 minutes of wall-clock time and
+188 minutes of CPU time on this machine's 8 cores, within the 30 minutes that the critail
+architecture aims at. The macro configuration took 25.3 minutes of that and the drawn
+column's configuration under a minute. CI runs eight jobs at a time, with the butterfly's
+short runs placed right after the macro bench so that they fill the cores that the macro
+leaves. An earlier whole run of the macro configuration with seven jobs and the butterfly
+after hold_leakage took 32.5 minutes (run build/signoff/critail, whose figures the README
+gives; the CI run gave the same figures).
 
 The memory of the machine bounds the jobs as much as its cores do. Every ngspice run of the
 whole macro or the array holds about 2.5 GB of models, and while nine or more such runs,
@@ -22,8 +23,7 @@ chains side by side only at ss_cold, and the configuration lists it first.
 2 Benches in the sign-off run
 =============================
 
-The table gives each bench's wall-clock minutes in that run, with seven jobs sharing the
-cores, at its slowest corner and at tt. The butterfly's figures are per mismatch sample, and
+The table gives each bench's wall-clock minutes in that seven-job run, at its slowest corner and at tt. The butterfly's figures are per mismatch sample, and
 each corner runs 30.
 
 ============ ============== =================== ======= =========
