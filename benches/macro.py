@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import readback, spice, stimulus, trimcodes  # noqa: E402
 from measure.stimulus import Cycle, Schedule  # noqa: E402
+import holdarray  # noqa: E402
 
 ROWS = 16
 GMIN = 1e-17
@@ -33,7 +34,7 @@ SEED_END_NS = 7.0
 DRIFT_LIMIT_V = 0.005
 # the restart's operating point must put every held node this close to its settled value
 RESTART_LIMIT_V = 0.001
-CELL_NODES = ("q", "qb", "a")
+CELL_NODES = holdarray.CELL_NODES
 RANDOM_SEED = 20240601
 UPPER_LEVELS = ["netlist/critail.sp", "netlist/critail_decoder.sp", "netlist/critail_array.sp",
                 "netlist/critail_column.sp", "netlist/critail_tail.sp"]
@@ -92,11 +93,8 @@ def seed_lines(stored, power_up):
 
 
 def held_nodes():
-    """(label, node) of every cell's Q, QB and A and every row's VG."""
-    nodes = [(f"{row}_{column}_{node}", stimulus.cell_node(row, column, node))
-             for row in range(ROWS) for column in range(stimulus.WIDTH) for node in CELL_NODES]
-    nodes += [(f"vg{row}", vg_node(row)) for row in range(ROWS)]
-    return nodes
+    """(label, node) of every cell's Q, QB and A and every row's VG, in the macro."""
+    return [(label, f"xdut.{node}") for label, node in holdarray.held_nodes()]
 
 
 def vg_node(row):

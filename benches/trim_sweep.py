@@ -26,27 +26,30 @@ from measure import readback, spice, trim  # noqa: E402
 import holdarray  # noqa: E402
 
 ROWS = holdarray.ROWS
-BITS = holdarray.ROWS * holdarray.COLUMNS
 SETTLE_S = 100.0
 # VG may move this much over the second half of the settling time
 DRIFT_LIMIT_V = 0.005
 
 
 def hold_state(corner, code, pattern):
-    """Lost cells, highest VG (V), VG drift (V) and leakage per bit (A) at CODE."""
-    measures = [f".meas tran ihold find i(vvdda) at={SETTLE_S:g}",
-                f".meas tran lost find v(lost) at={SETTLE_S:g}"]
+    """Lost cells, highest VG (V) and VG drift (V) at CODE.
+
+    The sweep judges retention only. The supply current is hold_leakage's
+    figure, because the branch current of this transient is wrong by
+    picoamps at -40 C (doc/notes/cold-supply-current.rst).
+    """
+    measures = [f".meas tran lost find v(lost) at={SETTLE_S:g}"]
     for row in range(ROWS):
         for label, at in (("vghalf", SETTLE_S / 2), ("vgend", SETTLE_S)):
             measures.append(f".meas tran {label}{row} find v(xarr.vg{row}) at={at:g}")
     text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S)
     text = text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
     values = spice.read_values(spice.run(text, f"sweep_code{code}", corner["dir"]))
-    current, lost = spice.require(values, ["ihold", "lost"])
+    lost = spice.require(values, ["lost"])[0]
     half = spice.require(values, [f"vghalf{row}" for row in range(ROWS)])
     end = spice.require(values, [f"vgend{row}" for row in range(ROWS)])
     drift = max(abs(a - b) for a, b in zip(half, end))
-    return round(lost), max(end), drift, -current / BITS
+    return round(lost), max(end), drift
 
 
 def main():
@@ -55,10 +58,9 @@ def main():
     results = {}
     # stop at the first code that fails, as the start-up search does
     for code in range(trim.TOP_CODE, -1, -1):
-        lost, vg, drift, leakage = hold_state(corner, code, pattern)
+        lost, vg, drift = hold_state(corner, code, pattern)
         print(f"code{code}_vg_v = {vg:.5g}")
         print(f"code{code}_vg_drift_mv = {drift * 1e3:.4g}")
-        print(f"code{code}_pa_per_bit = {leakage * 1e12:.5g}")
         print(f"code{code}_lost = {lost}")
         # an unsettled VG counts as failing, which errs towards less gating
         results[code] = lost == 0 and drift <= DRIFT_LIMIT_V
