@@ -13,8 +13,7 @@ Cause
 
 ngspice prints a pfet's vgs and vds with the sign of its type, positive where it conducts.
 The share code negated them once more for a pfet, so every on pull-up, which carries the
-whole leakage of its cell's high node, was counted as an off device. With the earlier hvt
-pull-ups the on current was too small for the error to show.
+whole leakage of its cell's high node, was counted as an off device.
 
 Fix
 ---
