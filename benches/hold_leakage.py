@@ -9,11 +9,12 @@ trimmed code and at code 15, each entered from the written state and settled
 for 100 s. Leakage per bit is I(vdda) over 256 in the settled state, so it
 includes every device that holds a bitline high. The current is taken at the
 operating point of that state, solved with every VG held by .ic and every
-cell's Q, QB and A guessed by .nodeset, because the supply's branch current in the settling
-transient was wrong by picoamps at the cold corners (doc/notes/cold-supply-
-current.rst). Every source's current and their sum are printed, because a
-supply current near a picoamp in total can only be believed when the other
-sources account for the rest. A cell that lost its state voids the figure.
+cell's Q, QB and A guessed by .nodeset, because the supply's branch current
+in the settling transient was wrong by picoamps at the cold corners
+(doc/notes/cold-supply-current.rst). Every source's current and their sum
+are printed, because a supply current near a picoamp in total can only be
+believed when the other sources account for the rest. A cell that lost its
+state voids the figure.
 """
 import re
 import sys

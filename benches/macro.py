@@ -225,8 +225,8 @@ def enter_hold(schedule):
 def settle_measures(settled_ns):
     """Held nodes and VG drift of the settled hold state.
 
-    The macro's supply current in hold is not measured here: hold_leakage
-    measures the array's, through a probe that resolves it at every corner.
+    The macro's supply current in hold is not measured here. hold_leakage
+    measures the array's, at the operating point of its settled state.
     """
     lines = state_measures("h", settled_ns, CELL_NODES)
     for row in range(ROWS):
