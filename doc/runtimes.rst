@@ -5,7 +5,7 @@ critail run times
 1 Whole sign-off run
 ====================
 
-`bash .ci/run` on a clean clone with an empty HOME took 26.4 minutes of wall-clock time and
+`bash .ci/run` on a clean clone with an empty HOME took 26.4 minutes (27.4 in a second run) of wall-clock time and
 188 minutes of CPU time on this machine's 8 cores, within the 30 minutes that the critail
 architecture aims at. The macro configuration took 25.3 minutes of that and the drawn
 column's configuration under a minute. CI runs eight jobs at a time, with the butterfly's

@@ -92,7 +92,7 @@ corner), read_zero_margin and hold_gmin.
 
 ## 3 Run times
 
-The macro bench takes 15.5 to 19.5 minutes a corner. The whole CI job took 26.4 minutes on
+The macro bench takes 15.5 to 19.5 minutes a corner. The whole CI job took 26.4 and 27.4 minutes in two runs on
 8 cores on a clean clone, with the same figures as the run above; doc/runtimes.rst gives each
 bench at its slowest corner.
 
