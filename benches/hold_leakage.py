@@ -6,15 +6,14 @@
 
 The array holds the checkerboard with HS from the hold-bias generator, at the
 trimmed code and at code 15, each entered from the written state and settled
-for 100 s. Leakage per bit is I(vdda) over 256 in the settled state, so it
-includes every device that holds a bitline high. The current is taken at the
-operating point of that state, solved with every VG held by .ic and every
-cell's Q, QB and A guessed by .nodeset, because the supply's branch current
-in the settling transient was wrong by picoamps at the cold corners
-(doc/notes/cold-supply-current.rst). Every source's current and their sum
-are printed, because a supply current near a picoamp in total can only be
-believed when the other sources account for the rest. A cell that lost its
-state voids the figure.
+for 100 s. Leakage per bit is the static current that vdda delivers at the
+end of that settling, over 256, so it includes every device that holds a
+bitline high. It is summed over the currents of every MOS terminal on vdda
+(measure/supply.py), because the branch current of the supply's source also
+carries the charging current of the last time step, which was wrong by
+picoamps at the cold corners (doc/notes/cold-supply-current.rst). The
+source's branch current, the other sources' currents and their sum are
+printed beside it. A cell that lost its state voids the figure.
 """
 import re
 import sys
@@ -24,14 +23,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import holdop, readback, spice, stimulus, trimcodes  # noqa: E402
+from measure import holdop, readback, spice, stimulus, supply, trimcodes  # noqa: E402
 import holdarray  # noqa: E402
 
 ROWS = holdarray.ROWS
 BITS = holdarray.ROWS * holdarray.COLUMNS
 SETTLE_S = 100.0
-# the operating point of the settled state is followed by this much transient
-DC_END_S = 1e-9
 # corners of the project's row hold_gmin, where the run at gmin / 10 is made
 GMIN_CORNERS = ("tt", "ss_cold")
 # VG may move this much over the second half of the settling time
@@ -92,42 +89,40 @@ def with_measures(text, measures):
     return text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
 
 
-def settle(corner, code, pattern, name, gmin=holdarray.GMIN, control=(), sources=False):
+def supply_devices(corner, code, pattern):
+    """(vector, kind, terminals) of every MOS with a terminal on vdda."""
+    texts = [corner["netlist"].read_text()] + [(ROOT / p).read_text() for p in holdarray.UPPER_LEVELS]
+    top = [line for line in holdarray.deck(corner, pattern, code=code).splitlines()
+           if line.startswith("xarr ")]
+    devices = supply.mos_on("vdda", top, supply.read_subckts(texts))
+    if not devices:
+        raise ValueError("no MOS found on vdda")
+    return devices
+
+
+def settle(corner, code, pattern, name, supplied, gmin=holdarray.GMIN, control=(), sources=False):
     """Settled leakage per bit (A), lost cells, VG drift (V), values and log.
 
-    The transient settles hold; the operating point of its end state, in a
-    second run, gives the currents, and its log the CONTROL prints.
+    SUPPLIED lists the devices on vdda; the log also holds what CONTROL
+    prints at the end of the settling.
     """
     measures = [f".meas tran lost find v(lost) at={SETTLE_S:g}"]
     for row in range(ROWS):
         for label, at in (("vghalf", SETTLE_S / 2), ("vgend", SETTLE_S)):
             measures.append(f".meas tran {label}{row} find v(xarr.vg{row}) at={at:g}")
-    measures += holdarray.state_measures(SETTLE_S)
-    text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S, gmin=gmin)
-    values = spice.read_values(spice.run(with_measures(text, measures), name, corner["dir"]))
+    measures += source_lines(corner, code, SETTLE_S) if sources else []
+    text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S, gmin=gmin,
+                          saves=["v(pins)"] if sources else (),
+                          control=supply.print_lines(supplied) + list(control))
+    log = spice.run(with_measures(text, measures), name, corner["dir"])
+    values = spice.read_values(log)
     lost = round(spice.require(values, ["lost"])[0])
     drift = max(abs(a - b) for a, b in zip(
         spice.require(values, [f"vghalf{row}" for row in range(ROWS)]),
         spice.require(values, [f"vgend{row}" for row in range(ROWS)])))
     if drift > DRIFT_LIMIT_V:
         raise spice.SimulationError(f"{name}: VG still moved {drift * 1e3:.1f} mV late in hold")
-
-    state = holdarray.state_of(values)
-    measures = [".meas tran ihold find i(vvdda) at=0", ".meas tran lost_dc find v(lost) at=0"]
-    measures += source_lines(corner, code, 0) if sources else []
-    text = holdarray.deck(corner, pattern, code=code, end_s=DC_END_S, gmin=gmin, state=state,
-                          saves=["v(pins)"] if sources else (), control=control)
-    log = spice.run(with_measures(text, measures), f"{name}_dc", corner["dir"])
-    values = spice.read_values(log)
-    current = -spice.require(values, ["ihold"])[0]
-    lost_dc = round(spice.require(values, ["lost_dc"])[0])
-    if lost_dc > lost:
-        # at ss_cold the operating point falls back to gmin stepping and lands
-        # in another state, so its current is not that of the settled hold
-        raise spice.SimulationError(
-            f"{name}_dc: the operating point lost {lost_dc} cells that the settled hold kept "
-            f"({lost}), so its supply current is not the hold current")
-    return current / BITS, lost, drift, values, log
+    return supply.static_current(values, supplied) / BITS, lost, drift, values, log
 
 
 def main():
@@ -135,15 +130,17 @@ def main():
     code = trimcodes.code_for(corner["name"])
     pattern = [readback.checkerboard(row) for row in range(ROWS)]
     devices = array_devices(corner["netlist"].read_text())
+    supplied = supply_devices(corner, code, pattern)
 
     trimmed, lost_trimmed, drift, sources, trimmed_log = settle(
-        corner, code, pattern, "hold_trimmed", control=holdop.floor_lines(), sources=True)
+        corner, code, pattern, "hold_trimmed", supplied, control=holdop.floor_lines(),
+        sources=True)
     ungated, lost_ungated, _, values, _ = settle(
-        corner, 15, pattern, "hold_ungated", control=holdop.device_lines(devices))
+        corner, 15, pattern, "hold_ungated", supplied, control=holdop.device_lines(devices))
     tenth = lost_tenth = None
     if corner["name"] in GMIN_CORNERS:
         tenth, lost_tenth, _, _, _ = settle(corner, code, pattern, "hold_trimmed_tenth_gmin",
-                                           gmin=holdarray.GMIN / 10)
+                                           supplied, gmin=holdarray.GMIN / 10)
 
     lost = lost_trimmed + lost_ungated + (lost_tenth or 0)
     print(f"pattern_errors = {lost}")
@@ -152,11 +149,13 @@ def main():
         raise spice.SimulationError(f"{lost} cells lost the checkerboard in hold")
 
     # a voltage source's current runs into its + node, so a supply's is negated
-    vdda, vdd, pins = spice.require(sources, ["source_vdda", "source_vdd", "source_pins"])
-    vdda, vdd, pins = -1e12 * vdda, -1e12 * vdd, 1e12 * pins
+    branch, vdd, pins = spice.require(sources, ["source_vdda", "source_vdd", "source_pins"])
+    branch, vdd, pins = -1e12 * branch, -1e12 * vdd, 1e12 * pins
+    vdda = trimmed * BITS * 1e12
     print(f"trim_code = {code}")
     print(f"vg_drift_mv = {drift * 1e3:.4g}")
     print(f"source_vdda_pa = {vdda:.6g}")
+    print(f"vdda_branch_pa = {branch:.6g}")
     print(f"source_vdd_pa = {vdd:.6g}")
     print(f"source_pins_pa = {pins:.6g}")
     print(f"source_sum_pa = {vdda + vdd + pins:.6g}")

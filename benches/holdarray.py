@@ -40,19 +40,6 @@ def held_nodes():
     return nodes + [(f"vg{row}", f"xarr.vg{row}") for row in range(ROWS)]
 
 
-def state_measures(at_s):
-    """Measures of every held node at AT_S seconds, named h{label}."""
-    return [f".meas tran h{label} find v({node}) at={at_s:g}" for label, node in held_nodes()]
-
-
-def state_of(values):
-    """Volts of every held node, by label, from the values of state_measures."""
-    missing = [label for label, _ in held_nodes() if f"h{label}".lower() not in values]
-    if missing:
-        raise ValueError(f"held node {missing[0]} was not measured")
-    return {label: values[f"h{label}".lower()] for label, _ in held_nodes()}
-
-
 def ties(code):
     """Level of every driven pin in hold: wordlines off, precharge on, latch shut.
 
@@ -69,20 +56,12 @@ def ties(code):
 
 
 def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, saves=(),
-         control=(), state=None):
+         control=()):
     """Transient of the array in hold to END_S seconds.
 
     HS comes from the generator at CODE, or from the bench as a PWL of
     (seconds, fraction of vdd) HS_POINTS. The node `lost` counts the cells
     that no longer hold PATTERN.
-
-    With STATE (label to volts, from state_of) the run instead starts from
-    the operating point of that state: every VG is held at its value by .ic
-    and every cell's Q, QB and A is guessed by .nodeset, the supplies and
-    pins at their hold levels from the start. Holding the cell nodes too
-    made the supply current meaningless, because a high node sits within
-    nanovolts of vdda and ten digits of its value move an on pull-up's
-    current by more than the cell's leakage.
     """
     if (code is None) == (hs_points is None):
         raise ValueError("HS needs exactly one of a code and a bench waveform")
@@ -92,7 +71,7 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
              f".include {corner['netlist']}"] + [f".include {ROOT / p}" for p in UPPER_LEVELS]
     lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol=1e-18")
     def ramp(value):
-        return f"{value:.6g}" if state else f"pwl(0 0 {RAMP_S:g} {value:.6g})"
+        return f"pwl(0 0 {RAMP_S:g} {value:.6g})"
 
     lines += [f"vvdda vdda 0 {ramp(vdd)}", f"vvdd vdd 0 {ramp(vdd)}"]
 
@@ -116,22 +95,15 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
     lines.append(f"xarr {wwl} {rwl} hs {din} {dout} wden pchb le leb vdda vdd 0 critail_array")
     lines += [f"cdout{column} dout{column} 0 {stimulus.DOUT_LOAD_FF}f" for column in range(COLUMNS)]
 
-    # written state, seeded through 1 mS from each high node and ramped away,
-    # or the held nodes of STATE
-    if state:
-        names = dict(held_nodes())
-        lines += [f".{'ic' if label.startswith('vg') else 'nodeset'} v({names[label]})={volts:.10g}"
-                  for label, volts in state.items()]
-    else:
-        lines.append(f"vseed seed 0 pwl(0 1 {SEED_S * 0.7:g} 1 {SEED_S:g} 0)")
+    # written state, seeded through 1 mS from each high node and ramped away
+    lines.append(f"vseed seed 0 pwl(0 1 {SEED_S * 0.7:g} 1 {SEED_S:g} 0)")
     lost = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             high, low = ("qb", "q") if (pattern[row] >> column) & 1 else ("q", "qb")
             high, low = cell(row, column, high), cell(row, column, low)
-            if not state:
-                lines.append(f"bseed{row}_{column} {high} 0 "
-                             f"i=1e-3*v(seed)*(v({high})-v(vdda))")
+            lines.append(f"bseed{row}_{column} {high} 0 "
+                         f"i=1e-3*v(seed)*(v({high})-v(vdda))")
             lost.append(f"(v({low})>v({high}))")
     lines.append("blost lost 0 v=" + "+".join(lost[:8]))
     for start in range(8, len(lost), 8):
@@ -140,7 +112,7 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
 
     vgs = " ".join(f"v(xarr.vg{row})" for row in range(ROWS))
     lines.append(f".save v(hs) i(vvdda) i(vvdd) v(lost) {vgs} " + " ".join(saves))
-    lines.append(f".tran 1n {end_s:g} 0 {MAX_STEP_S:g}" + ("" if state else " uic"))
+    lines.append(f".tran 1n {end_s:g} 0 {MAX_STEP_S:g} uic")
     if control:
         # without quit, batch mode runs the analysis again after the block
         lines += [".control", "run"] + list(control) + ["quit", ".endc"]

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import readback, spice, stimulus  # noqa: E402
+from measure import readback, spice  # noqa: E402
 from measure.stimulus import Cycle, Schedule  # noqa: E402
 import macro  # noqa: E402
 

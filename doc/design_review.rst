@@ -196,12 +196,13 @@ patterns that its own benches did not use. Its findings continue the numbering a
      - serious
      - The branch current of the supply source in the settling transient was wrong at the
        cold corners, while the devices' own currents summed to a positive figure.
-       hold_leakage now reads the current at the operating point of the settled state, with
-       VG held by .ic, and fails when that operating point loses a cell or the current is not
-       above the gmin floor (doc/notes/cold-supply-current.rst).
-     - hold_leakage at every corner, which prints every source's current and their sum. At
-       ss_cold that operating point does not converge, so leakage_ratio has no figure there
-       and stays pending with its bound.
+       hold_leakage now sums the static currents of every MOS terminal on vdda at the end
+       of the settling, which carry no charging current of the time step, prints the
+       branch current and the other sources beside it, and fails when the current is not
+       above the gmin floor (doc/notes/cold-supply-current.rst). The operating point of the
+       settled state, used before, did not converge at ss_cold.
+     - hold_leakage at every corner, which prints every source's current and their sum,
+       and hold_gmin at tt and ss_cold.
    * - 22
      - Every leaf schematic was a grid of unwired devices joined by labels, typed out by a
        general schematic writer.

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import curves, holdop, readback, snm, spice, trim, trimcodes  # noqa: E402
+from measure import curves, holdop, readback, snm, spice, supply, trim, trimcodes  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -330,3 +330,68 @@ def test_wrdata_refuses_garbled_tables(tmp_path):
         curves.read_wrdata(table, 2)
     with pytest.raises(ValueError):
         curves.sample([[0.0, 1.0], [1.0, 1.0]], 2.0)
+
+
+# ---------------------------------------------------------------- supply current
+NETLIST = """
+.subckt leaf D G S B
+xm D G S B sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad='0.29 * 0.42' as=0.1
+.ends
+.subckt pair P N VSS
+xup N N P P sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.1
+xleaf N P P VSS leaf
+xdown N P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_mos_on_follows_a_net_through_the_ports():
+    subckts = supply.read_subckts([NETLIST])
+    found = supply.mos_on("vdda", ["xtop vdda out 0 pair"], subckts)
+    assert sorted(found) == [("m.xtop.xdown.msky130_fd_pr__nfet_01v8", "n", "g"),
+                             ("m.xtop.xleaf.xm.msky130_fd_pr__pfet_01v8", "p", "gs"),
+                             ("m.xtop.xup.msky130_fd_pr__pfet_01v8", "p", "bs")]
+    assert supply.mos_on("nowhere", ["xtop vdda out 0 pair"], subckts) == []
+
+
+def test_mos_on_refuses_an_unknown_subcircuit():
+    with pytest.raises(ValueError, match="not in the netlists"):
+        supply.mos_on("vdda", ["xtop vdda out 0 missing"], {})
+
+
+def device_values(vector, **params):
+    values = {f"@{vector}[{name}]": 0.0 for name in supply.PARAMS}
+    values.update({f"@{vector}[{name}]": value for name, value in params.items()})
+    return values
+
+
+def test_terminal_currents_of_a_pfet_both_ways_round():
+    # printed by ngspice for a pfet_01v8 at -40 C, source and bulk at 1.62 V,
+    # drain at 0.3 V, gate at 1.62 V; the sources read 8.2260e-15 A out of
+    # the drain
+    normal = device_values("m.x3", id=8.6036e-21, vds=1.32, ibd=-1.3208e-17, igidl=8.2127e-15)
+    into = supply.terminal_currents(normal, "m.x3", "p")
+    assert into["d"] == pytest.approx(-8.2260e-15, rel=1e-3)
+    # the same device with drain and source swapped
+    swapped = device_values("m.x4", id=8.6036e-21, vds=-1.32, ibs=-1.3208e-17, igisl=8.2127e-15)
+    into = supply.terminal_currents(swapped, "m.x4", "p")
+    assert into["s"] == pytest.approx(-8.2260e-15, rel=1e-3)
+    assert into["b"] == pytest.approx(8.2260e-15, rel=1e-3)
+
+
+def test_terminal_currents_of_an_nfet_reversed():
+    # drain at 0 V, source at 1.62 V: the sources read 1.7960e-16 A into the
+    # drain's node and 1.9602e-16 A drawn at the source
+    values = device_values("m.x2", id=1.7960e-16, vds=-1.62, ibs=-1.6211e-17)
+    into = supply.terminal_currents(values, "m.x2", "n")
+    assert into["d"] == pytest.approx(-1.7960e-16, rel=1e-3)
+    assert into["s"] == pytest.approx(1.9602e-16, rel=1e-3)
+
+
+def test_static_current_refuses_a_gate_current_and_a_missing_device():
+    values = device_values("m.x1", id=1e-15, vds=1.0, igd=1e-18)
+    with pytest.raises(ValueError, match="gate current"):
+        supply.static_current(values, [("m.x1", "n", "d")])
+    with pytest.raises(ValueError, match="printed"):
+        supply.static_current({}, [("m.x1", "n", "d")])

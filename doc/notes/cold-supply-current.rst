@@ -32,31 +32,49 @@ device sum (4.513 pA).
 Fix
 ---
 
-hold_leakage now takes the supply current at the operating point of the settled state, not in
-the settling transient. After the 100 s Gear transient a second run solves the operating
-point with every row's VG held at its settled value by `.ic` and every cell's Q, QB and A
-guessed by `.nodeset`, and reads I(vdda) there, where no integration formula enters. At tt
-that gave 77.4 pA in total at code 4 and 4735 pA at code 15, against 80.6 pA and 4735 pA from
-the transient's branch current, which is trusted at the warm corners; at sf_cold and code 5 it
-gave +2.64 pA where the transient read -1.08 pA (scratch runs of the hold_leakage decks, on
-the schematic periphery with the extracted bit cell). hold_leakage prints every source's
-current at that operating point (vdda, vdd and the sum of the driven pins) and their sum, and
-it fails when the trimmed current is not above the gmin floor, so a negative or unresolved
-current can no longer become a figure.
+hold_leakage now reads the supply current as the sum of the static currents of every MOS
+terminal on vdda at the end of the settling transient (measure/supply.py): for each device
+ngspice prints its channel current, junction currents, GIDL, GISL and impact-ionisation
+current, and the currents into its drain, source and bulk follow from them (the relations
+were fitted by reading the source currents around single devices of both types in both
+orientations, and checked on one extracted cell at tt, where the sum matched the supply's
+current to 0.02 fA in 160 fA). A static current carries no charging current of the time step,
+so the sum does not follow the step or gmin. The bench still prints the source's branch
+current beside it, with the other sources' currents and their sum, and it fails when the
+trimmed current is not above the gmin floor.
 
-At ss_cold the operating point does not converge directly at gmin 1e-17, and gmin stepping
-lands in another state of the array (128 cells lost, 1.3 uA drawn), also with itl1 500 and
-pivrel 0.1. hold_leakage fails there rather than print that current, so leakage_ratio and
-hold_gmin have no figure at ss_cold and stay pending with the bound that the other corners
-give. The ungated current there (code 15) converges and reads 0.148 pA per bit.
+Scratch runs of the hold_leakage decks (schematic periphery, extracted bit cell and sense
+stage) gave at the end of 100 s of hold:
 
-Two other ways were tried and dropped:
+=========== ===== ============= ================= ===================== ==================
+Corner      Code  Device sum    Branch current    Other reading         Cells lost
+=========== ===== ============= ================= ===================== ==================
+tt          4     79.27 pA      78.34 pA          78.89 pA (10 kohm)    0
+tt          15    4735 pA
+ss_cold     6     2.683 pA      -0.881 pA         2.673 pA (gmin/10)    0
+ss_cold     15    39.06 pA      37.74 pA          37.9 pA (op)          0
+sf_cold     5     4.5 pA        -1.08 pA          4.513 pA (1 kohm)     0
+=========== ===== ============= ================= ===================== ==================
 
-1. A probe resistor in series with vdda, its current the figure. At -40 C every value from
+'10 kohm' and '1 kohm' are the currents of a resistor in series with the supply, 'op' the
+operating point of the settled state and 'gmin/10' the device sum at gmin 1e-18. The
+resistor's current includes the charging current of the supply's capacitances, as the branch
+current does, and lies 0.4% under the device sum at tt; a resistor of 1 Mohm lost 128 cells,
+because vdda then rose too slowly behind it for the seed that writes the pattern.
+
+Three ways were tried before and dropped:
+
+1. The operating point of the settled state, with every row's VG held at its settled value by
+   `.ic` and every cell's Q, QB and A guessed by `.nodeset`, its I(vdda) the figure. It
+   converged at the warm corners (77.4 pA at tt and code 4, 2.4% under the device sum, which
+   the device sum of the same run did not reproduce) but not at ss_cold at gmin 1e-17: gmin
+   stepping landed in another state of the array (128 cells lost, 1.3 uA drawn), also with
+   itl1 500 and pivrel 0.1, so leakage_ratio had no figure at ss_cold.
+2. A probe resistor in series with vdda, its current the figure. At -40 C every value from
    1 kohm to 10 Mohm made the hold transient run ten to a hundred times slower than with the
    source on vdda (1 s of hold at ss_cold and code 6 took minutes instead of 5.5 s), and
    100 ohms stopped with 'timestep too small' at ss_cold. With vdda a free node, every Newton
    iteration moves it slightly, and the devices on it must then meet abstol 1e-18 again.
-2. Holding Q, QB and A by `.ic` as well as VG in the operating point. The supply current then
+3. Holding Q, QB and A by `.ic` as well as VG in the operating point. The supply current then
    read -0.52 pA at tt and code 4: a high node sits within nanovolts of vdda, and the ten
    digits of its printed value move an on pull-up's current by more than a cell's leakage.

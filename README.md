@@ -43,7 +43,7 @@ The design departs from the plan where a design note gives the reason:
 | M3 and M4 are pfet_01v8 of W 0.42 um and L 0.5 um, not pfet_01v8_hvt | hvt pull-ups barely conduct at the 0.5 to 1 V left across the cells in hold, which closed the butterfly | doc/notes/pull-ups.rst |
 | Hold is entered by letting VG settle for 100 s in a transient, not from a .nodeset operating point | nodesets on 512 nodes cost a second per Newton step and converged to the metastable state | doc/notes/hold-entry.rst |
 | The wake-up and reads restart from the settled hold state, with .ic on every Q, QB, A and VG | the wake-up in the same run as the 100 s hold stopped with 'timestep too small' | doc/notes/wake-up-restart.rst |
-| Hold leakage is read at the operating point of the settled state | the supply's branch current in the settling transient was wrong by picoamps at -40 C | doc/notes/cold-supply-current.rst |
+| Hold leakage is the sum of the static currents of every MOS terminal on vdda at the end of the settling | the supply's branch current in the settling transient was wrong by picoamps at -40 C, and the operating point of the settled state did not converge there | doc/notes/cold-supply-current.rst |
 
 The other design failures met on the way are in doc/notes/ (hold SNM, a cell lost in hold
 taking its row), and each block has its note in doc/.
@@ -72,11 +72,11 @@ The trimmed codes are 4 at tt, 6 at ss_cold, 6 at ff_hot, 7 at sf_cold and 2 at 
 | hold_gmin (% change at gmin / 10) | 0.0069 | no figure | | | | at most 5 | pending at ss_cold |
 | model_agreement, trim rows | | | | | | | not built, pending |
 
-At ss_cold the trimmed hold current has no resolved figure. The settling transient's branch
-current is wrong by picoamps at -40 C, and the operating point of the settled state, where
-hold_leakage reads the current at every other corner, does not converge there at gmin 1e-17
-(doc/notes/cold-supply-current.rst). The ungated figure at ss_cold comes from that operating
-point in a separate run of the bench (its code-15 settling converges).
+hold_leakage takes the hold current as the sum of the static currents of every MOS terminal
+on vdda at the end of 100 s of settling, and prints the supply source's branch current beside
+it. At the warm corners the two agree within about 1%; at -40 C the branch current carries
+picoamps of the time step's charging current and reads negative at ss_cold
+(doc/notes/cold-supply-current.rst).
 
 The macro bench restarts every wake-up from the settled hold state. In the same run the
 operating point of every restart reproduced each held node of the settled state (a restart error of 0 mV), and no
