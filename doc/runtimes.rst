@@ -5,14 +5,13 @@ critail run times
 1 Whole sign-off run
 ====================
 
-`bash .ci/run` on a clean clone with an empty HOME took 26.4 minutes (27.4 in a second run) of wall-clock time and
-188 minutes of CPU time on this machine's 8 cores, within the 30 minutes that the critail
-architecture aims at. The macro configuration took 25.3 minutes of that and the drawn
-column's configuration under a minute. CI runs eight jobs at a time, with the butterfly's
-short runs placed right after the macro bench so that they fill the cores that the macro
-leaves. An earlier whole run of the macro configuration with seven jobs and the butterfly
-after hold_leakage took 32.5 minutes (run build/signoff/critail, whose figures the README
-gives; the CI run gave the same figures).
+`bash .ci/run` on a clean clone with an empty HOME took 27.4 minutes of wall-clock time and
+195 minutes of CPU time on this machine's 8 cores, within the 30 minutes that the critail
+architecture aims at (the run of 25 December 2026 whose figures the README gives; two
+earlier runs, before hold_leakage summed the devices' currents, took 26.4 and 27.4 minutes).
+The drawn column's configuration takes under a minute of it. CI runs eight jobs at a time,
+with the butterfly's short runs placed right after the macro bench so that they fill the
+cores that the macro leaves.
 
 The memory of the machine bounds the jobs as much as its cores do. Every ngspice run of the
 whole macro or the array holds about 2.5 GB of models, and while nine or more such runs,
@@ -23,26 +22,26 @@ chains side by side only at ss_cold, and the configuration lists it first.
 2 Benches in the sign-off run
 =============================
 
-The table gives each bench's wall-clock minutes in that seven-job run, at its slowest corner and at tt. The butterfly's figures are per mismatch sample, and
-each corner runs 30.
+The table gives each bench's wall-clock minutes in that CI run, at its slowest corner and at
+tt. The butterfly's figures are per mismatch sample, and each corner runs 30.
 
 ============ ============== =================== ======= =========
 Bench        Slowest corner Minutes there       At tt   Time-out
 ============ ============== =================== ======= =========
-macro        tt             19.5                19.5    45
-hold_leakage ss_cold        5.4 (fails early)   2.9     30
-butterfly    ss_cold        2.4 a sample        0.35    5
+macro        tt             18.2                18.2    45
+hold_leakage ss_cold        11.5                0.9     30
+butterfly    ss_cold        1.5 to 2.2 a sample 0.3     5
 column_read  tt             1.0                 1.0     10
-power        tt             2.8                 2.8     10
+power        tt             2.5                 2.5     10
 holdbias     every corner   under 0.1           --      --
 cell         every corner   under 0.1           --      --
 ============ ============== =================== ======= =========
 
-The macro bench took 15.5 to 19.5 minutes at every corner, within half its time-out. Its
+The macro bench took 14.7 to 18.2 minutes at every corner, within half its time-out. Its
 restarts were the slow part before their operating point was solved at pivrel 0.1 by gmin
-stepping (doc/notes/wake-up-restart.rst). hold_leakage at ss_cold stops after its first
-operating point, which does not converge there (signoff/pending); a whole run of it took
-12 minutes on a loaded machine.
+stepping (doc/notes/wake-up-restart.rst). hold_leakage at ss_cold makes three settling runs
+of 100 s of hold at -40 C, the one at gmin 1e-18 the slowest; at the warm corners each takes
+seconds.
 
 3 Runs outside CI
 =================
