@@ -15,7 +15,6 @@ picoamps at the cold corners (doc/notes/cold-supply-current.rst). The
 source's branch current, the other sources' currents and their sum are
 printed beside it. A cell that lost its state voids the figure.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -35,31 +34,10 @@ GMIN_CORNERS = ("tt", "ss_cold")
 DRIFT_LIMIT_V = 0.005
 
 
-def cell_devices(netlist_text):
-    """(instance, model, kind) of every MOS in the netlisted bit cell."""
-    match = re.search(r"^\.subckt critail_bitcell .*?^\.ends", netlist_text,
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ValueError("critail_bitcell is not in the netlist")
-    devices = []
-    for line in match.group(0).splitlines():
-        found = re.match(r"^(x\w+)\s+(?:\S+\s+){4}sky130_fd_pr__(\w+)", line, re.IGNORECASE)
-        if found:
-            model = found.group(2).lower()
-            devices.append((found.group(1).lower(), model, "p" if model.startswith("pfet") else "n"))
-    if not devices:
-        raise ValueError("no MOS found in critail_bitcell")
-    return devices
-
-
-def array_devices(netlist_text):
-    devices = []
-    for instance, model, kind in cell_devices(netlist_text):
-        for row in range(ROWS):
-            for column in range(holdarray.COLUMNS):
-                path = f"xarr.xcol{column}.xbit{row}.{instance}"
-                devices.append((f"m.{path}.msky130_fd_pr__{model}", kind))
-    return devices
+def array_devices(corner):
+    """(vector, kind, nodes) of every MOS of the array, from flatten."""
+    texts = [corner["netlist"].read_text()] + [(ROOT / p).read_text() for p in holdarray.UPPER_LEVELS]
+    return supply.flatten([holdarray.array_line()], supply.read_subckts(texts))
 
 
 def source_lines(corner, code, at):
@@ -87,17 +65,6 @@ def source_lines(corner, code, at):
 
 def with_measures(text, measures):
     return text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
-
-
-def supply_devices(corner, code, pattern):
-    """(vector, kind, terminals) of every MOS with a terminal on vdda."""
-    texts = [corner["netlist"].read_text()] + [(ROOT / p).read_text() for p in holdarray.UPPER_LEVELS]
-    top = [line for line in holdarray.deck(corner, pattern, code=code).splitlines()
-           if line.startswith("xarr ")]
-    devices = supply.mos_on("vdda", top, supply.read_subckts(texts))
-    if not devices:
-        raise ValueError("no MOS found on vdda")
-    return devices
 
 
 def settle(corner, code, pattern, name, supplied, gmin=holdarray.GMIN, control=(), sources=False):
@@ -129,14 +96,15 @@ def main():
     corner = spice.corner()
     code = trimcodes.code_for(corner["name"])
     pattern = [readback.checkerboard(row) for row in range(ROWS)]
-    devices = array_devices(corner["netlist"].read_text())
-    supplied = supply_devices(corner, code, pattern)
+    devices = array_devices(corner)
+    supplied = supply.mos_on("vdda", devices)
+    cells = [(vector, kind) for vector, kind, _ in devices if ".xbit" in vector]
 
     trimmed, lost_trimmed, drift, sources, trimmed_log = settle(
         corner, code, pattern, "hold_trimmed", supplied, control=holdop.floor_lines(),
         sources=True)
     ungated, lost_ungated, _, values, _ = settle(
-        corner, 15, pattern, "hold_ungated", supplied, control=holdop.device_lines(devices))
+        corner, 15, pattern, "hold_ungated", supplied, control=holdop.device_lines(cells))
     tenth = lost_tenth = None
     if corner["name"] in GMIN_CORNERS:
         tenth, lost_tenth, _, _, _ = settle(corner, code, pattern, "hold_trimmed_tenth_gmin",
@@ -167,7 +135,7 @@ def main():
         raise spice.SimulationError(f"the trimmed supply current, {trimmed * BITS:.3g} A in "
                                     f"total, is not above the gmin floor of {floor * BITS:.3g} A")
 
-    pmos, nmos = holdop.off_shares(values, devices, corner["vdd"])
+    pmos, nmos = holdop.off_shares(values, cells, corner["vdd"])
     print(f"ungated_na = {ungated * 1e9:.6g}")
     print(f"pmos_share_pct = {100 * pmos / (ungated * BITS):.4g}")
     print(f"nmos_share_pct = {100 * nmos / (ungated * BITS):.4g}")

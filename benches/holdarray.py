@@ -40,6 +40,15 @@ def held_nodes():
     return nodes + [(f"vg{row}", f"xarr.vg{row}") for row in range(ROWS)]
 
 
+def array_line():
+    """Instance line of the array."""
+    wwl = " ".join(f"wwl{row}" for row in range(ROWS))
+    rwl = " ".join(f"rwl{row}" for row in range(ROWS))
+    din = " ".join(f"din{column}" for column in range(COLUMNS))
+    dout = " ".join(f"dout{column}" for column in range(COLUMNS))
+    return f"xarr {wwl} {rwl} hs {din} {dout} wden pchb le leb vdda vdd 0 critail_array"
+
+
 def ties(code):
     """Level of every driven pin in hold: wordlines off, precharge on, latch shut.
 
@@ -88,11 +97,7 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
         lines.append("ihs 0 hs pwl(" + " ".join(f"{t:.9g} {f * vdd / ohms:.6g}" for t, f in points) + ")")
         lines.append(f"rhs hs 0 {ohms}")
 
-    wwl = " ".join(f"wwl{row}" for row in range(ROWS))
-    rwl = " ".join(f"rwl{row}" for row in range(ROWS))
-    din = " ".join(f"din{column}" for column in range(COLUMNS))
-    dout = " ".join(f"dout{column}" for column in range(COLUMNS))
-    lines.append(f"xarr {wwl} {rwl} hs {din} {dout} wden pchb le leb vdda vdd 0 critail_array")
+    lines.append(array_line())
     lines += [f"cdout{column} dout{column} 0 {stimulus.DOUT_LOAD_FF}f" for column in range(COLUMNS)]
 
     # written state, seeded through 1 mS from each high node and ramped away

@@ -226,7 +226,7 @@ def settle_measures(settled_ns):
     """Held nodes and VG drift of the settled hold state.
 
     The macro's supply current in hold is not measured here. hold_leakage
-    measures the array's, at the operating point of its settled state.
+    measures the array's, summed over the devices on vdda.
     """
     lines = state_measures("h", settled_ns, CELL_NODES)
     for row in range(ROWS):

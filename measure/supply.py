@@ -23,6 +23,8 @@ the branch current of the net's source does.
 """
 import re
 
+from measure import holdop
+
 PARAMS = ("id", "vds", "ibd", "ibs", "igidl", "igisl", "isub", "igs", "igd", "igb")
 PORT_ORDER = ("d", "g", "s", "b")
 
@@ -41,51 +43,52 @@ def read_subckts(texts):
     return subckts
 
 
-def mos_on(net, top_lines, subckts, prefix=""):
-    """(vector, kind, terminals) of every kit MOS with a terminal on NET.
+def flatten(lines, subckts, prefix="", nets=None):
+    """(vector, kind, nodes) of every kit MOS below the instance LINES.
 
-    TOP_LINES are instance lines at the level whose nets NET names; VECTOR
-    is the device's ngspice name, KIND 'n' or 'p', TERMINALS the letters of
-    its terminals on NET.
+    VECTOR is the device's ngspice name, KIND 'n' or 'p' and NODES its drain,
+    gate, source and bulk by their names at the level of LINES, as ngspice
+    names them (an inner net gets its instance path).
     """
+    nets = nets or {}
     found = []
-    for line in top_lines:
+    for line in lines:
         # nodes and model come before the first parameter, whose value may
         # be a quoted expression with spaces
         fields = re.sub(r"'[^']*'", "", line).split()
         fields = fields[:next((i for i, f in enumerate(fields) if "=" in f), len(fields))]
-        instance, nodes, model = fields[0].lower(), [n.lower() for n in fields[1:-1]], fields[-1].lower()
+        instance, model = fields[0].lower(), fields[-1].lower()
+        nodes = [node.lower() for node in fields[1:-1]]
+        nodes = [nets.get(node, node if node == "0" else prefix + node) for node in nodes]
         path = prefix + instance
         kit = re.match(r"sky130_fd_pr__([np])fet_\w+$", model)
         if kit:
             if len(nodes) != 4:
                 raise ValueError(f"{path}: a MOS needs four nodes")
-            terminals = "".join(t for t, n in zip(PORT_ORDER, nodes) if n == net)
-            if terminals:
-                found.append((f"m.{path}.m{model}", kit.group(1), terminals))
+            found.append((f"m.{path}.m{model}", kit.group(1), nodes))
             continue
         if model not in subckts:
             raise ValueError(f"{path}: subcircuit {model} is not in the netlists")
         ports, body = subckts[model]
         if len(ports) != len(nodes):
             raise ValueError(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
-        # a net reaches inside only through the ports that it is wired to
-        for port in {port for port, node in zip(ports, nodes) if node == net}:
-            found += mos_on(port, body, subckts, path + ".")
-    return _unique(found)
+        found += flatten(body, subckts, path + ".", dict(zip(ports, nodes)))
+    return found
 
 
-def _unique(found):
-    merged = {}
-    for vector, kind, terminals in found:
-        old = merged.get(vector, (kind, ""))
-        merged[vector] = (kind, "".join(sorted(set(old[1] + terminals))))
-    return [(vector, kind, terminals) for vector, (kind, terminals) in merged.items()]
+def mos_on(net, devices):
+    """(vector, kind, terminals) of the DEVICES (from flatten) with terminals on NET."""
+    on_net = []
+    for vector, kind, nodes in devices:
+        terminals = "".join(t for t, node in zip(PORT_ORDER, nodes) if node == net)
+        if terminals:
+            on_net.append((vector, kind, terminals))
+    return on_net
 
 
 def print_lines(devices):
     """.control lines that print every parameter that static_current reads."""
-    return [f"print @{vector}[{param}]" for vector, _, _ in devices for param in PARAMS]
+    return holdop.device_lines([(vector, kind) for vector, kind, _ in devices], PARAMS)
 
 
 def terminal_currents(values, vector, kind):

@@ -346,18 +346,34 @@ xdown N P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 """
 
 
-def test_mos_on_follows_a_net_through_the_ports():
+def test_flatten_names_nets_as_ngspice_does():
     subckts = supply.read_subckts([NETLIST])
-    found = supply.mos_on("vdda", ["xtop vdda out 0 pair"], subckts)
-    assert sorted(found) == [("m.xtop.xdown.msky130_fd_pr__nfet_01v8", "n", "g"),
-                             ("m.xtop.xleaf.xm.msky130_fd_pr__pfet_01v8", "p", "gs"),
-                             ("m.xtop.xup.msky130_fd_pr__pfet_01v8", "p", "bs")]
-    assert supply.mos_on("nowhere", ["xtop vdda out 0 pair"], subckts) == []
+    found = dict((vector, nodes) for vector, _, nodes in
+                 supply.flatten(["xtop vdda out 0 pair"], subckts))
+    assert found["m.xtop.xup.msky130_fd_pr__pfet_01v8"] == ["out", "out", "vdda", "vdda"]
+    assert found["m.xtop.xleaf.xm.msky130_fd_pr__pfet_01v8"] == ["out", "vdda", "vdda", "0"]
+    assert found["m.xtop.xdown.msky130_fd_pr__nfet_01v8"] == ["out", "vdda", "0", "0"]
 
 
-def test_mos_on_refuses_an_unknown_subcircuit():
+def test_flatten_prefixes_an_inner_net():
+    subckts = supply.read_subckts([".subckt inner A\nxm A MID 0 0 sky130_fd_pr__nfet_01v8 w=1\n.ends\n"])
+    [(_, _, nodes)] = supply.flatten(["x1 top inner"], subckts)
+    assert nodes == ["top", "x1.mid", "0", "0"]
+
+
+def test_mos_on_lists_the_terminals_on_a_net():
+    subckts = supply.read_subckts([NETLIST])
+    devices = supply.flatten(["xtop vdda out 0 pair"], subckts)
+    assert sorted(supply.mos_on("vdda", devices)) == [
+        ("m.xtop.xdown.msky130_fd_pr__nfet_01v8", "n", "g"),
+        ("m.xtop.xleaf.xm.msky130_fd_pr__pfet_01v8", "p", "gs"),
+        ("m.xtop.xup.msky130_fd_pr__pfet_01v8", "p", "sb")]
+    assert supply.mos_on("nowhere", devices) == []
+
+
+def test_flatten_refuses_an_unknown_subcircuit():
     with pytest.raises(ValueError, match="not in the netlists"):
-        supply.mos_on("vdda", ["xtop vdda out 0 missing"], {})
+        supply.flatten(["xtop vdda out 0 missing"], {})
 
 
 def device_values(vector, **params):
