@@ -23,19 +23,18 @@ netlists: $(NETLISTS)
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells build/xschem-home/.xschem
 	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' \
 	  -o $(abspath build/cells) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# ---------------------------------------------------------------- schematics
-# The bit cell and the sense stage are drawn by hand. The other leaf-cell
-# schematics are typed out by cells/gen, and the committed .sch files stay
-# the source of the netlist build, so rerun this after changing a generator
-# and commit both.
-GENERATED := critail_predec critail_rowdrv critail_wdrv critail_holdbias critail_ctrl
+build/cells/critail_holdbias.spice: cells/critail_holdbias_string.sch cells/critail_holdbias_string.sym
 
+# ---------------------------------------------------------------- schematics
+# The leaf cells are drawn and edited directly, except the hold-bias string
+# and tap tree, which are typed out by a script. Rerun this after changing
+# the script and commit both.
 schematics:
-	for cell in $(GENERATED); do $(PYTHON) cells/gen/$$cell.py || exit 1; done
+	$(PYTHON) cells/critail_holdbias_string.py
 
 # ---------------------------------------------------------------- layout
 # Magic runs each script from the project root and writes build/layout. It

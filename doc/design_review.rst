@@ -207,11 +207,13 @@ patterns that its own benches did not use. Its findings continue the numbering a
      - Every leaf schematic was a grid of unwired devices joined by labels, typed out by a
        general schematic writer.
      - moderate
-     - The bit cell and the sense stage are drawn by hand with wires in the usual
-       arrangement and edited directly; their generators are gone. The other leaf cells are
-       still typed out by cells/gen.
+     - Every leaf cell is drawn with wires in the usual arrangement and edited directly,
+       and the general writer and its generators are gone. The hold-bias string and tap
+       tree, which are regular, are typed out by a short script as the subcell
+       critail_holdbias_string. Each redrawn cell's netlist was compared with that of its
+       generated schematic by netgen, which reported a unique match for all five.
      - LVS of the drawn bit cell and sense stage against these schematics in
-       critail_column; the other leaf cells are not covered yet.
+       critail_column; tests/test_schematics.py for the typed-out string.
    * - 23
      - Three steps above the edge could leave almost no gating at ff, 105 C.
      - serious

@@ -44,8 +44,10 @@ All inputs swing from VSS to VDD.
 The string is 200 identical units of res_high_po (W 0.35 um, L 8 um), each
 placed as its own instance. Tap k is the node TAP_UNITS[k] units above VSS,
 so its ratio of VDD is a whole number of units over 200 and does not move
-with the sheet resistance or with temperature. The list is kept in the
-generator (cells/gen/critail_holdbias.py), which types out the schematic.
+with the sheet resistance or with temperature. The list is kept in
+cells/critail_holdbias_string.py, which types out the string and the tap
+tree as the subcell critail_holdbias_string. The select logic around it is
+drawn in critail_holdbias.sch.
 
 The unit is sized so that the string stays above 1.3 MOhm at res low,
 1.98 V and -40 C. That keeps the current under the 1.6 uA budget of the

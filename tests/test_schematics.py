@@ -1,22 +1,17 @@
 # ============================================================================
-# test_schematics.py    generated leaf-cell schematics match their generators
+# test_schematics.py    the typed-out string schematic matches its script
 # ============================================================================
 import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["critail_predec", "critail_rowdrv", "critail_wdrv", "critail_holdbias", "critail_ctrl"]
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_schematic_matches_generator(cell, tmp_path):
-    fresh = tmp_path / ("%s.sch" % cell)
-    subprocess.run([sys.executable, str(ROOT / "cells" / "gen" / ("%s.py" % cell)), str(fresh)],
+def test_string_schematic_matches_its_script(tmp_path):
+    fresh = tmp_path / "critail_holdbias_string.sch"
+    subprocess.run([sys.executable, str(ROOT / "cells" / "critail_holdbias_string.py"), str(fresh)],
                    check=True)
-    committed = ROOT / "cells" / ("%s.sch" % cell)
+    committed = ROOT / "cells" / "critail_holdbias_string.sch"
     assert committed.read_text() == fresh.read_text(), (
-        "%s differs from cells/gen/%s.py, edit the generator and run make schematics" % (committed.name, cell))
-
+        "critail_holdbias_string.sch differs from its script, run make schematics")

@@ -27,9 +27,10 @@ not exist yet.
  dout[15:0] <-- output latch <-- skewed inverter <-- RBL precharge + RBL
 ```
 
-Leaf cells are xschem schematics in cells/. The bit cell and the sense stage are drawn by
-hand, wired in the usual arrangement, and edited directly; the other leaf cells are still
-typed out by the generators in cells/gen/. The upper levels are SPICE in netlist/
+Leaf cells are xschem schematics in cells/, drawn with wires in the usual arrangement and
+edited directly. Only the hold-bias generator's resistor string and tap tree, which are
+regular, are typed out by a script (cells/critail_holdbias_string.py) as a subcell of
+critail_holdbias. The upper levels are SPICE in netlist/
 (critail_column.sp and critail_array.sp typed out by netlist/gen_netlists.py with the row
 tail critail_tail.sp, critail_decoder.sp by netlist/gen_decoder.py, critail.sp written by
 hand). The layout scripts are in layout/ (one per drawn cell, run by `make layout`). The
@@ -122,7 +123,7 @@ prints the pending list and fails on SIGNOFF FAIL.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf-cell schematics, and the generators of those not yet drawn by hand |
+| cells/ | leaf-cell schematics, and the script that types out the hold-bias string and tap tree |
 | layout/ | Magic scripts of the drawn cells and the script of the column picture |
 | netlist/ | upper levels and their generators |
 | benches/ | testbenches, the trim sweep and benches/trim_codes.csv |
