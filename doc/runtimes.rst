@@ -5,10 +5,11 @@ critail run times
 1 Whole sign-off run
 ====================
 
-`bash .ci/run` on a clean clone with an empty HOME took 27.4 minutes of wall-clock time and
-195 minutes of CPU time on this machine's 8 cores, within the 30 minutes that the critail
-architecture aims at (the run of 25 December 2026 whose figures the README gives; two
-earlier runs, before hold_leakage summed the devices' currents, took 26.4 and 27.4 minutes).
+`bash .ci/run` on a clean clone with an empty HOME took 25.0 minutes of wall-clock time and
+177 minutes of CPU time on this machine's 8 cores, within the 30 minutes that the critail
+architecture aims at (the last run of 25 December 2026, whose figures the README gives).
+The run before it, on the same benches, took 27.4 minutes, and two earlier runs, before
+hold_leakage summed the devices' currents, 26.4 and 27.4 minutes.
 The drawn column's configuration takes under a minute of it. CI runs eight jobs at a time,
 with the butterfly's short runs placed right after the macro bench so that they fill the
 cores that the macro leaves.
@@ -22,8 +23,8 @@ chains side by side only at ss_cold, and the configuration lists it first.
 2 Benches in the sign-off run
 =============================
 
-The table gives each bench's wall-clock minutes in that CI run, at its slowest corner and at
-tt. The butterfly's figures are per mismatch sample, and each corner runs 30.
+The table gives each bench's wall-clock minutes in the 27.4-minute CI run, at its slowest
+corner and at tt; in the last run every bench took about as long or less. The butterfly's figures are per mismatch sample, and each corner runs 30.
 
 ============ ============== =================== ======= =========
 Bench        Slowest corner Minutes there       At tt   Time-out

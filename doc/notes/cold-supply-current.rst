@@ -57,7 +57,10 @@ sf_cold     5     4.5 pA        -1.08 pA          4.513 pA (1 kohm)     0
 =========== ===== ============= ================= ===================== ==================
 
 '10 kohm' and '1 kohm' are the currents of a resistor in series with the supply, 'op' the
-operating point of the settled state and 'gmin/10' the device sum at gmin 1e-18. The
+operating point of the settled state and 'gmin/10' the device sum at gmin 1e-18. In two
+later CI runs, whose netlists differ only in the order of their devices, the device sum at
+ss_cold and code 6 read 2.683 pA and 2.711 pA and the branch current -0.881 pA and +2.232 pA,
+so the device sum is resolved to about 1% there and the branch current not at all. The
 resistor's current includes the charging current of the supply's capacitances, as the branch
 current does, and lies 0.4% under the device sum at tt; a resistor of 1 Mohm lost 128 cells,
 because vdda then rose too slowly behind it for the seed that writes the pattern.

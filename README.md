@@ -51,8 +51,8 @@ taking its row), and each block has its note in doc/.
 
 ## 2 Results
 
-The table gives each row of the specification at each corner from the clean-clone CI run of
-25 December 2026 (`bash .ci/run`, which runs `signoff run -j 8 signoff/critail.toml`, on this
+The table gives each row of the specification at each corner from the last clean-clone CI run
+of 25 December 2026 (`bash .ci/run`, which runs `signoff run -j 8 signoff/critail.toml`, on this
 machine). The bit
 cell and the sense stage are simulated as extracted by Magic (capacitance only); the row
 driver, decoder, write driver, controller and hold-bias generator come from their schematics
@@ -63,22 +63,25 @@ The trimmed codes are 4 at tt, 6 at ss_cold, 6 at ff_hot, 7 at sf_cold and 2 at 
 | Row | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Status |
 |---|---|---|---|---|---|---|---|
 | readback (wrong bits, both patterns) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| hold_snm (mean minus 3 sigma of 30, mV) | 130.1 | 247.8 | 131.5 | 176.3 | 169.1 | at least 100 | met |
-| leakage_ratio | 59.7 | 14.6 | 41.9 | 8.97 | 6.26 | at least 3 (5 stretch) | met |
-| trimmed hold leakage (pA per bit) | 0.310 | 0.0105 | 229.8 | 0.0865 | 32.9 | 5000 at ff_hot | met at ff_hot |
+| hold_snm (mean minus 3 sigma of 30, mV) | 130.4 | 247.7 | 133.3 | 176.3 | 167.9 | at least 100 | met |
+| leakage_ratio | 59.7 | 14.4 | 41.9 | 8.97 | 6.26 | at least 3 (5 stretch) | met |
+| trimmed hold leakage (pA per bit) | 0.310 | 0.0106 | 229.8 | 0.0865 | 32.9 | 5000 at ff_hot | met at ff_hot |
 | ungated hold leakage (pA per bit) | 18.5 | 0.153 | 9634 | 0.776 | 206 | | |
 | read_access (ns) | 1.414 | 2.616 | 0.793 | 2.058 | 1.658 | at most 5 (3 stretch) | met |
 | read_zero_margin (mV) | 699.0 | 824.8 | 487.9 | 860.3 | 443.9 | at least 0 | met |
 | bias_current (uA, worst code) | 1.010 | 0.847 | 1.205 | 0.820 | 1.020 | at most 2 | met |
 | supply_power (mW) | 0.266 | | | | | at most 0.3 | met |
-| hold_gmin (% change at gmin / 10) | 0.070 | 0.373 | | | | at most 5 | met |
+| hold_gmin (% change at gmin / 10) | 0.071 | 1.43 | | | | at most 5 | met |
 | model_agreement, trim rows | | | | | | | not built, pending |
 
 hold_leakage takes the hold current as the sum of the static currents of every MOS terminal
 on vdda at the end of 100 s of settling, and prints the supply source's branch current beside
 it. At tt and the hot corners the two agree within 1.2%; at -40 C the branch current carries
-picoamps of the time step's charging current, and reads 12% low at sf_cold and negative at
-ss_cold (doc/notes/cold-supply-current.rst).
+picoamps of the time step's charging current, and reads 12% low at sf_cold and 18% low at
+ss_cold in this run (negative in the run before). The ss_cold figure itself moved by 1%
+between the two runs, whose netlists differ only in the order of their devices, which sets
+the order of ngspice's matrix and of the mismatch draws; that is also why hold_snm moved by up to
+1.8 mV (doc/notes/cold-supply-current.rst).
 
 The macro bench restarts every wake-up from the settled hold state. In the same run the
 operating point of every restart reproduced each held node of the settled state (a restart error of 0 mV), and no
@@ -94,8 +97,9 @@ corner), read_zero_margin and hold_gmin.
 
 ## 3 Run times
 
-The macro bench takes 14.7 to 18.2 minutes a corner and hold_leakage 11.5 minutes at ss_cold.
-The whole CI job took 27.4 minutes on 8 cores on a clean clone (the run above);
+The macro bench takes 14.7 to 18.2 minutes a corner and hold_leakage 11.5 to 11.8 minutes at
+ss_cold. The whole CI job took 25.0 minutes on 8 cores on a clean clone (the run above, 27.4
+minutes in the run before it);
 doc/runtimes.rst gives each bench at its slowest corner.
 
 ## 4 Use
