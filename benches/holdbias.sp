@@ -4,16 +4,31 @@ critail hold-bias generator testbench
 * ============================================================================
 
 .option num_threads=1
+.include netlist/critail_tail.sp
 
 * ============================================================================
 * loads and ties
 * ============================================================================
-* The sixteen row tails (nfet_01v8 W 4 L 1) are lumped into one device of
-* nf=16, which keeps the gate area and the finger width of the real load.
+* HS carries the gates of the array's sixteen row tails and the array's
+* own HS wire. VG sits at vss, as it does once the rows wake up.
 .subckt tail_load hs vss
-xtails vss hs vss vss sky130_fd_pr__nfet_01v8 L=1 W=64 nf=16
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-cwire  hs vss 7.5f
+xmg0  vss hs vss critail_tail
+xmg1  vss hs vss critail_tail
+xmg2  vss hs vss critail_tail
+xmg3  vss hs vss critail_tail
+xmg4  vss hs vss critail_tail
+xmg5  vss hs vss critail_tail
+xmg6  vss hs vss critail_tail
+xmg7  vss hs vss critail_tail
+xmg8  vss hs vss critail_tail
+xmg9  vss hs vss critail_tail
+xmg10 vss hs vss critail_tail
+xmg11 vss hs vss critail_tail
+xmg12 vss hs vss critail_tail
+xmg13 vss hs vss critail_tail
+xmg14 vss hs vss critail_tail
+xmg15 vss hs vss critail_tail
+cwhs  hs  vss 6.19f
 .ends
 
 vlogic logic 0 {vdd}

@@ -9,15 +9,15 @@ from pathlib import Path
 CELL = 'critail_holdbias_string'
 
 # ---------------------------------------------------------------- resistor string
-# Tap k sits TAP_UNITS[k] units above VSS, out of STRING_UNITS. Codes 0 and
-# 1 only find the edge: the cold corners and fs_hot retain at code 0 and
-# keep code 2, which must leave sf_cold its hold SNM and fs_hot its leakage
-# ratio. tt retains at code 1 and keeps code 3, ff_hot from code 2 and keeps
-# code 4, whose cell supply its SNM needs (doc/holdbias.rst).
+# Tap k sits TAP_UNITS[k] units above VSS, out of STRING_UNITS. Code 2 is
+# the lowest code that a trim keeps, so it must be safe at every process's
+# hot end: 25/200 leaves ff at 105 C its hold SNM. Codes 0 and 1 sit above
+# every cold edge and find the hot edges of the fast process; above code 2
+# the ladder steps by 5 units (doc/notes/trim-window.rst).
 UNIT_W       = 0.35
 UNIT_L       = 8
 STRING_UNITS = 200
-TAP_UNITS    = [0, 6, 19, 21, 25, 28, 31, 34, 38, 42, 47, 53, 60, 70, 85]
+TAP_UNITS    = [13, 19, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85]
 
 # ---------------------------------------------------------------- tree
 # Level i is switched by SELi and feeds level i + 1, the last one HS.
@@ -93,8 +93,8 @@ pin('iopin', -200, BOTTOM_Y, 'VSS', 2)
 text('resistor string\n' + '-' * 40, -200, PIN_Y + 160, 0.3)
 text('%d units of res_high_po, W %g L %g, give 1.3 MOhm or more at res low and -40 C.\n'
      'TAPk lies TAP_UNITS[k] units above VSS (%s), so every tap is a fixed ratio of VDD.\n'
-     'The taps follow the hold curves of every corner: fine at the bottom, where the\n'
-     'edges lie near VSS, and close again where the slow-cold corners leave a narrow window.'
+     'Code 2, the lowest that a trim keeps, leaves the fast process its hold SNM at 105 C;\n'
+     'codes 0 and 1 lie above every cold edge and find the hot edges of the fast process.'
      % (STRING_UNITS, UNIT_W, UNIT_L, ', '.join(map(str, TAP_UNITS))), -200, PIN_Y + 260)
 
 taps = {units: 'TAP%d' % code for code, units in enumerate(TAP_UNITS) if units}
@@ -181,7 +181,7 @@ for level, name in enumerate(LEVELS):
 
         # input
         if level == 0:
-            net = 'VSS' if k == 0 else 'VDD' if k == 15 else 'TAP%d' % k
+            net = 'VDD' if k == 15 else taps.get(TAP_UNITS[k], 'VSS')
             if net == 'VDD':
                 wire((x + 20, y - 50), (x - 140, y - 50), (x - 140, BOTTOM_Y))
             else:

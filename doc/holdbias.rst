@@ -13,9 +13,9 @@ HOLD is low every select bit is forced to 1, so the tree connects HS to VDD
 tap of the code.
 
 The taps are not uniform, because the row's virtual ground moves by several
-times any step of HS (critail architecture, section 6). Codes 0 to 14 form a
-ladder from VSS whose steps were placed from the hold curves of every corner
-(section 5.1), and code 15 is VDD itself. Every tap is therefore a ratio of
+times any step of HS (critail architecture, section 6). Codes 0 to 14 are
+taps of the string between 0.065 and 0.425 of VDD, placed from the hold
+curves of every corner (section 5.1), and code 15 is VDD itself. Every tap is therefore a ratio of
 the supply.
 
 2 Ports
@@ -33,7 +33,7 @@ CODE3    in        code bit 3, selects at the output of the tree
 HOLD     in        1 selects the tap of the code, 0 forces code 15
 HS       out       hold-state signal to the gates of the row tails
 VDD      supply    string and logic supply
-VSS      ground    string bottom (tap 0) and logic ground
+VSS      ground    string bottom and logic ground
 ======== ========= ==================================================
 
 All inputs swing from VSS to VDD.
@@ -97,35 +97,36 @@ at a tap of 150 kOhm or more.
 5.1 Tap placement and accuracy
 ------------------------------
 
-The trim keeps the lowest retaining code plus two, so the trimmed code sits
-two to three steps above a corner's retention edge, and a corner that retains
-at code 0 keeps code 2. By the hold model (doc/model.rst) ss_cold, sf_cold and
-fs_hot retain at code 0, so code 2 must be a safe hold point at all three:
-its tap, 19/200 of VDD, leaves sf_cold about 1.09 V across the cells and keeps
-fs_hot's leakage ratio at 5. Codes 0 and 1 serve only to find the edges of
-tt (about 0.02 of VDD) and ff_hot (0.05 to 0.07 of VDD): tt retains at
-code 1 (6/200) and keeps code 3 (21/200), and ff_hot retains from code 2 and
-keeps code 4 (25/200), the lowest HS at which its hold SNM meets the budget.
-Above code 4 the steps widen towards code 14 (85/200) for hot or low-supply
-conditions whose edge lies higher (doc/notes/cold-edge.rst gives the reasons
-for this ladder, which replaced one with fine steps at the bottom).
+The trim keeps the lowest retaining code plus two, so code 2 is the lowest
+code that any trim keeps. A trim runs once, at whatever temperature the part
+has, and at -40 C no code of the ladder fails, so a cold trim of every process
+keeps code 2 and the part may then warm to 105 C. Code 2, at 25/200 of VDD,
+is therefore placed for the fast process at its hot end: ff at 105 C and
+1.98 V keeps 0.93 V across its cells there. Codes 0 (13/200) and 1 (19/200)
+lie above every process's cold edge and find the hot edges of the fast
+process, which lie at 0.07 of VDD (1.98 V) to 0.08 of VDD (1.62 V), so that
+ff_hot retains from code 1 and keeps code 3. Above code 2 the ladder steps
+by 5 units, so that two codes above any edge within the ladder leave a hot
+fast die its hold SNM. The reasons for this ladder, and the leakage ratio
+that it costs at tt and fs_hot, are given in doc/notes/trim-window.rst.
 
 The source impedance of tap k is u(200-u)/200 units for u = TAP_UNITS[k],
 up to 49 units (about 430 kOhm at tt) at tap 14. The next table gives HS as
-a fraction of VDD from the testbench at fs_hot (clean-clone CI run of 26 December 2026,
-build/signoff/critail, schematic), where the tree leaks most, beside the design ratio.
+a fraction of VDD from the testbench at fs_hot, where the tree leaks most,
+beside the design ratio (schematic, run build/runs/holdbias_all of
+``signoff sim signoff/critail.toml holdbias --out build/runs/holdbias_all``).
 
 ====== ========= ========= ====== ========= =========
 Code   HS / VDD  Units/200 Code   HS / VDD  Units/200
 ====== ========= ========= ====== ========= =========
-0      0.00000   0         8      0.19001   38
-1      0.03001   6         9      0.21004   42
-2      0.09501   19        10     0.23501   47
-3      0.10504   21        11     0.26509   53
-4      0.12501   25        12     0.30001   60
-5      0.14003   28        13     0.35006   70
-6      0.15501   31        14     0.42501   85
-7      0.17009   34        15     1.00000   (VDD)
+0      0.06500   13        8      0.27501   55
+1      0.09502   19        9      0.30005   60
+2      0.12501   25        10     0.32501   65
+3      0.15005   30        11     0.35011   70
+4      0.17501   35        12     0.37501   75
+5      0.20004   40        13     0.40007   80
+6      0.22501   45        14     0.42501   85
+7      0.25012   50        15     1.00000   (VDD)
 ====== ========= ========= ====== ========= =========
 
 5.2 Settling after hold entry
@@ -151,7 +152,7 @@ by a wide margin at the cold corners.
 When HOLD falls, HOLDB rises, every SELBi falls and every SELi rises, which
 takes 0.25 ns (ff_hot) to 0.46 ns (ss_cold) from HOLD at 50% to SEL0 at 50%.
 The rest of the return time is the code-15 path charging the HS load from
-the tap voltage. The testbench measures code 0, where HS starts from VSS
+the tap voltage. The testbench measures code 0, where HS starts lowest
 and has the longest way to go.
 
 7 Results
@@ -165,15 +166,18 @@ bias_current) and the budget on hs_return_ns is 15 ns at ss_cold.
 ========= ============== ===============
 Corner    supply_ua (uA) hs_return_ns
 ========= ============== ===============
-tt        1.010          8.17
-ss_cold   0.847          11.63
-ff_hot    1.205          6.71
-sf_cold   0.820          11.99
-fs_hot    1.020          8.83
+tt        1.010          2.77
+ss_cold   0.847          3.98
+ff_hot    1.205          2.36
+sf_cold   0.820          3.94
+fs_hot    1.020          3.15
 ========= ============== ===============
 
-Each line is the run build/signoff/hb_CORNER of
-``signoff sim signoff/critail.toml holdbias --corner CORNER --out build/signoff/hb_CORNER``.
+Every line comes from the run build/runs/holdbias_all of
+``signoff sim signoff/critail.toml holdbias --out build/runs/holdbias_all``,
+with the HS load of the real tails. The return is about a third of what the
+earlier testbench gave, because that testbench loaded HS with four times the
+gate area of the tails and code 0 now starts 0.065 of VDD above VSS.
 
 The crossings of the specification's ranges, the generator's worst current at
 res low, -40 C and 1.98 V among them, are given with their runs in the
@@ -185,12 +189,12 @@ crossing results (doc/crossings.rst).
 The testbench holds sixteen generators in hold, one for each code, with
 the code pins and HOLD tied through 10 kOhm. Each generator has its own
 supply source, and supply_ua is the largest of the sixteen average supply
-currents between 10 ns and 60 ns. Every HS is loaded by sixteen tail gates
-(nfet_01v8, W 4 um, L 1 um, lumped as one device of nf 16) and 7.5 fF of
-wire. A seventeenth generator at code 0 has HOLD driven through 1 kOhm with
+currents between 10 ns and 60 ns. Every HS is loaded by the sixteen row
+tails of the array (critail_tail, nfet_01v8 W 2 um L 0.5 um, with VG at VSS)
+and the array's 6.19 fF of HS wire. A seventeenth generator at code 0 has HOLD driven through 1 kOhm with
 a 150 ps falling edge at 20 ns, and hs_return_ns is the time from HOLD at
 50% to HS at 98% of VDD.
 
-The planted string fault labels the upper pin of unit 61, the first above
-tap 14, VDD, which leaves 61 units in the string and raises supply_ua to
+The planted string fault labels the upper pin of unit 61 (between taps 9
+and 10) VDD, which leaves 61 units in the string and raises supply_ua to
 about 3.3 times its value, so bias_current fails at every corner.
