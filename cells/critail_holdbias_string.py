@@ -11,13 +11,13 @@ CELL = 'critail_holdbias_string'
 # ---------------------------------------------------------------- resistor string
 # Tap k sits TAP_UNITS[k] units above VSS, out of STRING_UNITS. Code 2 is
 # the lowest code that a trim keeps, so it must be safe at every process's
-# hot end: 25/200 leaves ff at 105 C its hold SNM. Codes 0 and 1 sit above
-# every cold edge and find the hot edges of the fast process; above code 2
-# the ladder steps by 5 units (doc/notes/trim-window.rst).
+# hot end: 26/200 leaves ff and sf at 105 C their hold SNM. Codes 0 and 1
+# sit above every cold edge and find the hot edges of the fast process;
+# above code 2 the ladder steps by 5 units (doc/notes/trim-window.rst).
 UNIT_W       = 0.35
 UNIT_L       = 8
 STRING_UNITS = 200
-TAP_UNITS    = [13, 19, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85]
+TAP_UNITS    = [13, 19, 26, 31, 36, 41, 46, 51, 56, 61, 66, 71, 76, 81, 86]
 
 # ---------------------------------------------------------------- tree
 # Level i is switched by SELi and feeds level i + 1, the last one HS.

@@ -100,9 +100,9 @@ at a tap of 150 kOhm or more.
 The trim keeps the lowest retaining code plus two, so code 2 is the lowest
 code that any trim keeps. A trim runs once, at whatever temperature the part
 has, and at -40 C no code of the ladder fails, so a cold trim of every process
-keeps code 2 and the part may then warm to 105 C. Code 2, at 25/200 of VDD,
-is therefore placed for the fast process at its hot end: ff at 105 C and
-1.98 V keeps 0.93 V across its cells there. Codes 0 (13/200) and 1 (19/200)
+keeps code 2 and the part may then warm to 105 C. Code 2, at 26/200 of VDD,
+is therefore placed for the hot end of every process: it leaves the fast
+and the sf process their hold SNM at 105 C. Codes 0 (13/200) and 1 (19/200)
 lie above every process's cold edge and find the hot edges of the fast
 process, which lie at 0.07 of VDD (1.98 V) to 0.08 of VDD (1.62 V), so that
 ff_hot retains from code 1 and keeps code 3. Above code 2 the ladder steps
@@ -111,7 +111,7 @@ fast die its hold SNM. The reasons for this ladder, and the leakage ratio
 that it costs at tt and fs_hot, are given in doc/notes/trim-window.rst.
 
 The source impedance of tap k is u(200-u)/200 units for u = TAP_UNITS[k],
-up to 49 units (about 430 kOhm at tt) at tap 14. The next table gives HS as
+up to 49.0 units (about 430 kOhm at tt) at tap 14 (86 units). The next table gives HS as
 a fraction of VDD from the testbench at fs_hot, where the tree leaks most,
 beside the design ratio (schematic, run build/runs/holdbias_all of
 ``signoff sim signoff/critail.toml holdbias --out build/runs/holdbias_all``).
@@ -119,14 +119,14 @@ beside the design ratio (schematic, run build/runs/holdbias_all of
 ====== ========= ========= ====== ========= =========
 Code   HS / VDD  Units/200 Code   HS / VDD  Units/200
 ====== ========= ========= ====== ========= =========
-0      0.06500   13        8      0.27501   55
-1      0.09502   19        9      0.30005   60
-2      0.12501   25        10     0.32501   65
-3      0.15005   30        11     0.35011   70
-4      0.17501   35        12     0.37501   75
-5      0.20004   40        13     0.40007   80
-6      0.22501   45        14     0.42501   85
-7      0.25012   50        15     1.00000   (VDD)
+0      0.06500   13        8      0.28001   56
+1      0.09502   19        9      0.30505   61
+2      0.13001   26        10     0.33001   66
+3      0.15505   31        11     0.35511   71
+4      0.18001   36        12     0.38001   76
+5      0.20504   41        13     0.40507   81
+6      0.23001   46        14     0.43001   86
+7      0.25512   51        15     1.00000   (VDD)
 ====== ========= ========= ====== ========= =========
 
 5.2 Settling after hold entry
@@ -195,6 +195,6 @@ and the array's 6.19 fF of HS wire. A seventeenth generator at code 0 has HOLD d
 a 150 ps falling edge at 20 ns, and hs_return_ns is the time from HOLD at
 50% to HS at 98% of VDD.
 
-The planted string fault labels the upper pin of unit 61 (between taps 9
-and 10) VDD, which leaves 61 units in the string and raises supply_ua to
-about 3.3 times its value, so bias_current fails at every corner.
+The planted string fault labels the upper pin of unit 60, just below tap 9,
+VDD, which leaves 60 units in the string and raises supply_ua to about 3.3
+times its value, so bias_current fails at every corner.
