@@ -74,11 +74,14 @@ macro: netlists
 
 # ---------------------------------------------------------------- trim codes
 # The hold model fitted at every corner and the trim controller run against
-# each in Icarus, about a minute; rerun after a change of the hold circuits
-# and commit benches/trim_codes.csv. The model bench checks it at every
-# corner against a row of the array.
+# each in Icarus; rerun after a change of the hold circuits and commit
+# benches/trim_codes.csv and benches/window_codes.csv. The model bench checks
+# the first at every corner against a row of the array. The window codes fit
+# every corner's process at six temperatures, two fits at a time, about
+# three minutes in all.
 trim-codes: netlists layout
 	$(PYTHON) benches/trim_codes.py
+	$(PYTHON) benches/window_codes.py
 
 # ---------------------------------------------------------------- hold curves
 # Outside CI: VG, supply current and SNM against a continuous HS at every

@@ -39,9 +39,10 @@ def tool(name):
     return path
 
 
-def fresh_folder(name):
-    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "trim_logic"
-    folder = base / name
+def fresh_folder(name, base=None):
+    if base is None:
+        base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "trim_logic"
+    folder = Path(base) / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     return folder
@@ -73,9 +74,9 @@ def cocotb_libraries():
     return Path(cocotb.__file__).parent / "libs", libpython
 
 
-def run_cases(expected_names, folder_name="cocotb"):
+def run_cases(expected_names, folder_name="cocotb", base=None):
     """Records of every case, in the order of EXPECTED_NAMES."""
-    folder = fresh_folder(folder_name)
+    folder = fresh_folder(folder_name, base)
     libraries, libpython = cocotb_libraries()
     compile_rtl(folder, TOP, [RTL], [("HOLD_CYCLES", trim_cases.SIM_HOLD_CYCLES)])
 
@@ -150,9 +151,13 @@ def listing(record):
         verdict = "FAIL"
     elif breaches:
         verdict = "FAIL, protocol"
+    elif record["flagged"]:
+        verdict = "pass, flagged against the settled edge"
+    elif record.get("settled") not in (None, record["expected"]):
+        verdict = f"pass, the settled edge would give {shown(record['settled'])}"
     else:
-        verdict = "pass, flagged against the settled edge" if record["flagged"] else "pass"
-    line = (f"{record['name']:<16} {record['model']:<24} {record['hold_s']:8.3g} s"
+        verdict = "pass"
+    line = (f"{record['name']:<20} {record['model']:<24} {record['hold_s']:8.3g} s"
             f"   expected {expected:<18} actual {actual:<18} {verdict}")
     notes = list(record["problems"])
     notes += [f"{kind} x{count}" for kind, count in sorted(record["violations"].items())]
@@ -173,7 +178,7 @@ def main():
             raise BenchError(f"the corner models can't be loaded (model/corners.py): {missing}") from None
         records = run_cases(expected_names)
         unknowns, reset_end = run_reset()
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, OSError, ValueError, RuntimeError) as error:
         print(f"trim_logic: {error}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,8 @@
 # ============================================================================
-# trim_pick.py    the trim controller's pick against one hold model
+# trim_pick.py    the trim controller's pick against fitted hold models
 # ============================================================================
-"""Runs rtl/critail_trim.sv in Icarus against a fitted hold model."""
+"""Runs rtl/critail_trim.sv in Icarus against fitted hold models, with the
+product's hold (HOLD_CYCLES of the RTL) against each model's failure time."""
 import os
 import sys
 from pathlib import Path
@@ -15,21 +16,39 @@ import trim_cases  # noqa: E402
 from model import corners  # noqa: E402
 
 
-def pick(model):
-    """(code, status) that the controller keeps against MODEL."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim_logic"))
+def picks(models, folder=None):
+    """(code, status) that the controller keeps against each of MODELS, in one run."""
+    if not models:
+        raise ValueError("no model to trim against")
+    if folder is None:
+        folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim_logic"))
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "pick_model.json"
-    corners.save(model, path)
-    os.environ[trim_cases.PICK_VARIABLE] = str(path)
+    paths = []
+    for index, model in enumerate(models):
+        path = folder / f"pick_model_{index}.json"
+        corners.save(model, path)
+        paths.append(str(path))
+    os.environ[trim_cases.PICK_VARIABLE] = os.pathsep.join(paths)
+    names = [f"pick_{index}" for index in range(len(models))]
     try:
-        records = trim_logic.run_cases(["pick"], "pick")
+        records = trim_logic.run_cases(names, "pick", folder)
     except trim_logic.BenchError as error:
         raise RuntimeError(f"the controller's pick: {error}") from None
     finally:
         del os.environ[trim_cases.PICK_VARIABLE]
-    record = records[0]
-    if record["problems"] or record["violations"] or record["actual"] is None:
-        raise RuntimeError(f"the controller's pick: {record['problems']} {record['violations']}")
-    code, status = record["actual"]
-    return code, status
+    results = []
+    for model, record in zip(models, records):
+        if record["problems"] or record["violations"] or record["actual"] is None:
+            raise RuntimeError(f"the controller's pick against {model.name}: "
+                               f"{record['problems']} {record['violations']}")
+        code, status = record["actual"]
+        if code is None:
+            raise RuntimeError(f"the controller's pick against {model.name}: {status}")
+        results.append((code, status))
+    return results
+
+
+def pick(model, folder=None):
+    """(code, status) that the controller keeps against MODEL."""
+    return picks([model], folder)[0]

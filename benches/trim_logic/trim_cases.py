@@ -1,8 +1,11 @@
 # ============================================================================
 # trim_cases.py    cases and hold models of the trim bench
 # ============================================================================
+import math
 import os
 import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,6 +25,19 @@ STATUS_NAMES = {number: name for name, number in STATUS_CODES.items()}
 # a trim too short for VG to settle, against a model that settles in a second
 SHORT_HOLD_S = 1e-3
 SETTLE_S = 1.0
+
+# failure times of the slow cases, a cold loss that comes only after the
+# product's hold and a warm one well within it
+SLOW_LOSS_S = 10.0
+FAST_LOSS_S = 0.5e-3
+
+# each process fitted at the ends of the range, where a trim can run
+WINDOW_CONFIG = "benches/window_fit.toml"
+WINDOW_BENCH = "window_fit"
+WINDOW_VARIABLE = "CRITAIL_WINDOW_DIR"
+TRIM_TEMPS = (-40.0, 105.0)
+# two fits at a time, each one ngspice run
+FIT_WORKERS = 2
 
 
 # ---------------------------------------------------------------- product setting
@@ -110,6 +126,84 @@ class SettlingModel:
         return self.edge
 
 
+class FailureTimeModel:
+    """Loses the data at a listed code once the hold reaches that code's failure time."""
+
+    def __init__(self, name, failure_s):
+        self.name = name
+        self.failure_s = dict(failure_s)
+
+    def retains(self, code, hold_s):
+        return code not in self.failure_s or hold_s < self.failure_s[code]
+
+    def lowest_retaining(self):
+        lowest = None
+        for code in range(TOP_CODE, -1, -1):
+            if not self.retains(code, math.inf):
+                break
+            lowest = code
+        return lowest
+
+
+# ---------------------------------------------------------------- window fits
+def temp_tag(temp):
+    return f"t{temp:g}".replace("-", "m")
+
+
+def fitted(out, bench=WINDOW_BENCH):
+    """Run folder of the one fit under OUT, which holds its model and log."""
+    from model import corners
+    found = sorted((Path(out) / "spec" / bench).glob(f"*/{corners.FILE}"))
+    if len(found) != 1:
+        raise RuntimeError(f"{out}: {len(found)} fitted models, expected one")
+    return found[0].parent
+
+
+def fit_at(corner, temp, folder):
+    """Fit the hold model of CORNER's process at TEMP; the fit's run folder."""
+    out = Path(folder) / f"{corner}_{temp_tag(temp)}"
+    done = subprocess.run(["signoff", "sim", WINDOW_CONFIG, WINDOW_BENCH, "--corner", corner,
+                           "--at", f"temp={temp:g}", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
+        raise RuntimeError(f"the fit of {corner} at {temp:g} C failed: {' / '.join(tail)}")
+    return fitted(out)
+
+
+def fit_all(corners, temps, folder):
+    """Run folder of every corner's fit at every temperature, keyed (corner, temp)."""
+    jobs = [(corner, temp) for corner in corners for temp in temps]
+    with ThreadPoolExecutor(FIT_WORKERS) as pool:
+        folders = list(pool.map(lambda job: fit_at(*job, folder), jobs))
+    return dict(zip(jobs, folders))
+
+
+def window_models():
+    """(corner, temp, model) of every corner's process at both ends of the range.
+
+    The first call in a bench run fits them and points CRITAIL_WINDOW_DIR at
+    the folder, so that the simulator's Python reads the same fits.
+    """
+    from model import corners
+    names = corners.corner_names()
+    folder = os.environ.get(WINDOW_VARIABLE)
+    if folder:
+        runs = {(corner, temp): fitted(Path(folder) / f"{corner}_{temp_tag(temp)}")
+                for corner in names for temp in TRIM_TEMPS}
+    else:
+        base = os.environ.get("SIGNOFF_DIR")
+        folder = (Path(base) if base else ROOT / "build" / "trim_logic") / "window_models"
+        runs = fit_all(names, TRIM_TEMPS, folder)
+        os.environ[WINDOW_VARIABLE] = str(folder)
+    models = []
+    for (corner, temp), run in runs.items():
+        model = corners.load(run / corners.FILE)
+        model.name = f"{corner} at {temp:g} C"
+        models.append((corner, temp, model))
+    return models
+
+
 # ---------------------------------------------------------------- cases
 @dataclass
 class Case:
@@ -117,7 +211,8 @@ class Case:
 
     A case with FLAGGED set holds too briefly for the model to settle. It
     passes only when the controller picks what the short hold shows and the
-    check against the settled edge flags that pick as wrong.
+    check against the settled edge flags that pick as wrong. A case with a
+    RESULT expects that (code, status) in place of the settled edge's.
     """
     name: str
     model: object
@@ -125,8 +220,11 @@ class Case:
     flagged: bool = False
     # a second trim, without reset, against this model
     then: object = None
+    result: tuple = None
 
     def expected(self):
+        if self.result is not None:
+            return tuple(self.result)
         return expected_result(self.model.lowest_retaining())
 
     def expected_then(self):
@@ -139,13 +237,18 @@ def corner_models():
     return corners.corner_models()
 
 
-def all_cases(product_s=None, corners=None):
+def all_cases(product_s=None, corners=None, window=None):
     product_s = product_hold_s() if product_s is None else product_s
-    # the model bench asks for the controller's pick against one fitted model
+    # the model bench and the table generators ask for the controller's pick
+    # against fitted models, one case each
     if os.environ.get(PICK_VARIABLE):
-        from model import corners as fitted
-        return [Case("pick", fitted.load(os.environ[PICK_VARIABLE]), product_s)]
+        from model import corners as saved
+        paths = os.environ[PICK_VARIABLE].split(os.pathsep)
+        models = [saved.load(path) for path in paths]
+        return [Case(f"pick_{index}", model, product_s, result=searched_result(model, product_s))
+                for index, model in enumerate(models)]
     corners = corner_models() if corners is None else corners
+    window = window_models() if window is None else window
     listed = [
         Case("lowest_0", EdgeModel("edge 0", 0), product_s),
         Case("lowest_12", EdgeModel("edge 12", 12), product_s),
@@ -157,8 +260,16 @@ def all_cases(product_s=None, corners=None):
         Case("short_hold", SettlingModel("edge 6, settles in 1 s", 6, SETTLE_S), SHORT_HOLD_S,
              flagged=True),
         Case("repeat", EdgeModel("edge 12", 12), product_s, then=EdgeModel("edge 0", 0)),
+        Case("slow_edge", FailureTimeModel(
+            "edge 6, lost after 10 s", {**{code: FAST_LOSS_S for code in range(6)}, 6: SLOW_LOSS_S}),
+            product_s, result=(8, "gated")),
+        Case("slow_floor", FailureTimeModel(
+            "0 and 1 lost after 10 s", {0: SLOW_LOSS_S, 1: SLOW_LOSS_S}),
+            product_s, result=(2, "gated")),
     ]
     listed += [Case(f"corner_{model.name}", model, product_s) for model in corners]
+    listed += [Case(f"window_{corner}_{temp_tag(temp)}", model, product_s,
+                    result=searched_result(model, product_s)) for corner, temp, model in window]
     names = [case.name for case in listed]
     if len(set(names)) != len(names):
         raise ValueError(f"case names repeat: {names}")

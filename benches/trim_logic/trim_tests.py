@@ -104,6 +104,7 @@ def make_test(case):
             "hold_s": case.hold_s,
             "expected": case.expected(),
             "searched": trim_cases.searched_result(case.model, case.hold_s),
+            "settled": trim_cases.expected_result(case.model.lowest_retaining()),
             "actual": actual,
             "expected_then": case.expected_then() if case.then is not None else None,
             "actual_then": actual_then,
