@@ -23,8 +23,11 @@ FIGURE = re.compile(r"^edge_(hs_mv|code)_([tv])(m?[0-9p.]+) = (\S+)$", re.MULTIL
 
 def run(corner):
     out = ROOT / "build" / "signoff" / f"window_{corner}"
-    subprocess.run(["signoff", "sim", CONFIG, "model_window", "--corner", corner,
-                    "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", CONFIG, "model_window", "--corner", corner,
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise RuntimeError(f"model_window at {corner} failed: {' / '.join(tail)}")
     log = out / "spec" / "model_window" / corner / "command.log"
     if not log.exists():
         raise RuntimeError(f"model_window at {corner} left no log in {log.parent}")

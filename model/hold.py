@@ -10,16 +10,18 @@ it is carried away again:
 
 I1 and I0 are the channel currents that a cell storing 1 or 0 sends into
 VG, I_MG the tail's channel current and I_jVG the junction leakage of the
-row's VG diffusions (the cells' and the tail's drain) to the substrate. The
-row's supply current is what its cells draw from vdda and the bitlines at
-that VG; per bit the column periphery adds its own share. Before the
+row's VG diffusions (the cells' and the tail's drain) to the substrate. All
+of them are physical: the block runs take gmin's share out of every
+junction. The row's supply current is what its cells draw from vdda and
+the bitlines at that VG; per bit the column periphery adds its own share.
+Before the
 balance is reached VG charges its capacitance C(VG) with the difference, so
 the time to reach a voltage v is
 
     t(v) = integral from 0 to v of C(u) / (I_in(u) - I_out(u)) du.
 
-A code retains when the balance lies below the lowest VG at which a cell
-of either state stops being bistable; above it the row is lost.
+A code retains when VG, rising from 0, balances below the lowest VG at which
+a cell of either state stops being bistable; otherwise the row is lost.
 """
 import math
 
@@ -60,6 +62,12 @@ class HoldModel:
             raise ValueError(f"{name}: a cell does not hold its state with VG at 0")
         # the row is lost once VG passes the first point where a state is gone
         self.vg_lost = self.vg[np.argmin(held)] if not held.all() else self.vg[-1]
+        # the row is easiest to hold where its cells send the least into VG
+        # beside their own junctions; the tail must carry that much at the edge
+        below = self.vg <= self.vg_lost
+        sent = (ONES * (self.cell[1]["into_vg"] - self.cell[1]["junction_vg"])
+                + ZEROS * (self.cell[0]["into_vg"] - self.cell[0]["junction_vg"]))
+        self.vg_edge = self.vg[below][np.argmin(sent[below])]
 
     # ------------------------------------------------------------ currents
     def _at(self, values, vg):
@@ -88,12 +96,19 @@ class HoldModel:
 
     # ------------------------------------------------------------ operating point
     def settled_vg(self, code):
-        """VG where the row balances, or None when it passes vg_lost first."""
-        low, high = 0.0, self.vg_lost
-        if self.net(code, low) <= 0:
-            return low
-        if self.net(code, high) > 0:
+        """VG where the row first balances on its way up from 0, or None when it passes vg_lost.
+
+        Near vg_lost a cell's own crossover current can lift what it sends
+        into VG again, so the balance is the first root, not any root.
+        """
+        grid = self.vg[self.vg <= self.vg_lost]
+        net = self.net(code, grid)
+        if net[0] <= 0:
+            return 0.0
+        if np.all(net > 0):
             return None
+        first = int(np.argmax(net <= 0))
+        low, high = grid[first - 1], grid[first]
         for _ in range(60):
             middle = 0.5 * (low + high)
             if self.net(code, middle) > 0:
@@ -175,10 +190,10 @@ def edge_hs(model, tail_edge):
     """HS (V) below which the row passes vg_lost: the retention edge.
 
     TAIL_EDGE is (hs, channel, junction) of the tail with VG held at the
-    model's vg_lost (model/blocks.py tail_at).
+    model's vg_edge (model/blocks.py tail_at).
     """
     hs, channel, junction = (np.asarray(a) for a in tail_edge)
-    vg = model.vg_lost
+    vg = model.vg_edge
     cells_in = model.current_in(vg)
     cells_junction = (ONES * model._at(model.cell[1]["junction_vg"], vg)
                       + ZEROS * model._at(model.cell[0]["junction_vg"], vg))
