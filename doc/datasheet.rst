@@ -41,7 +41,7 @@ VSS         ground    every ground, the tails' sources included
 
 All inputs change only while CLK is high and settle 2 ns before CLK falls. At the falling
 edge the selected wordline rises; a write pulls one write bitline of each column low, and a
-read of a stored 0 discharges RBL, which the skewed inverter senses. The output latch is open
+read of a stored 1 (QB high) discharges RBL through M8, which the skewed inverter senses. The output latch is open
 only in the low half of a read cycle, so DOUT holds the last read through write and idle
 cycles. HOLD may change only while CLK is high with WE and RE low, and after HOLD falls the
 first access follows in the next cycle. The read access time, RWL rising to a valid sense

@@ -199,6 +199,55 @@ def test_code_override_for_a_crossing():
             trimcodes.code_for("tt", environ={"SIGNOFF_CODE": bad})
 
 
+WINDOW_TABLE = """\
+# window codes for a test
+kind,corner,temp_c,code,status,lowest_retaining,edge_hs_mv,cell_supply_v
+trim,ff_hot,-40,2,gated,0,0,1.2
+trim,ff_hot,105,5,gated,3,139,0.9
+window,ff_hot,105,2,retains,3,139,0.46
+window,sf_cold,75,2,retains,1,95.7,0.58
+"""
+
+
+def window_table(tmp_path, text=WINDOW_TABLE):
+    path = tmp_path / "window_codes.csv"
+    path.write_text(text)
+    return path
+
+
+def test_window_selects_the_window_code_of_the_process(tmp_path):
+    path = window_table(tmp_path)
+    assert trimcodes.read_window(path) == {"ff_hot": 2, "sf_cold": 2}
+    chosen = trimcodes.code_for("ff_hot", environ={"SIGNOFF_WINDOW": "1"}, window_path=path)
+    assert chosen == 2
+    assert trimcodes.code_for("ff_hot", environ={"SIGNOFF_WINDOW": "0"}, window_path=path) \
+        == trimcodes.read_table()["ff_hot"]
+    assert set(trimcodes.read_window()) == set(trimcodes.read_table())
+
+
+def test_garbled_window_table_fails(tmp_path):
+    garbled = [WINDOW_TABLE.replace("window,sf_cold,75,2", "window,sf_cold,75,two"),
+               WINDOW_TABLE.replace("window,sf_cold,75,2,retains,1,95.7,0.58", "window,sf_cold,75,2"),
+               WINDOW_TABLE.replace("trim,ff_hot,-40", "trimmed,ff_hot,-40"),
+               WINDOW_TABLE.replace("window,sf_cold", "window,ff_hot"),
+               WINDOW_TABLE.replace("kind,corner", "corner,kind"),
+               "kind,corner,temp_c,code,status,lowest_retaining,edge_hs_mv,cell_supply_v\n"]
+    for text in garbled:
+        with pytest.raises(ValueError):
+            trimcodes.read_window(window_table(tmp_path, text))
+
+
+def test_window_of_a_missing_corner_fails(tmp_path):
+    path = window_table(tmp_path)
+    with pytest.raises(ValueError):
+        trimcodes.code_for("tt", environ={"SIGNOFF_WINDOW": "1"}, window_path=path)
+    with pytest.raises(FileNotFoundError):
+        trimcodes.code_for("ff_hot", environ={"SIGNOFF_WINDOW": "1"}, window_path=tmp_path / "none.csv")
+    for environ in ({"SIGNOFF_WINDOW": "2"}, {"SIGNOFF_WINDOW": "1", "SIGNOFF_CODE": "4"}):
+        with pytest.raises(ValueError):
+            trimcodes.code_for("ff_hot", environ=environ, window_path=path)
+
+
 # ---------------------------------------------------------------- stimulus
 def pwl_times(text):
     return [float(token.rstrip("n")) for token in text.split()[0::2]]
@@ -404,3 +453,64 @@ def test_window_mean_refuses_a_bad_window():
         curves.window_mean(rows, 2, 6.0, 2.0)
     with pytest.raises(ValueError):
         curves.window_mean(rows, 2, 5.0, 20.0)
+
+
+# ---------------------------------------------------------------- butterfly runs
+BITCELL = """.subckt critail_bitcell WWL RWL WBL WBLB RBL VG VDDA VSS
+XM1 Q QB VG VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3
+XM2 QB Q VG VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3
+XM3 Q QB VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.5 w=0.42
+XM4 QB Q VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.5 w=0.42
+.ends
+"""
+
+
+def butterfly_deck(tmp_path, temp):
+    import butterfly
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BITCELL)
+    corner = {"name": "x", "vdd": 1.62, "temp": temp, "header": tmp_path / "h.spice",
+              "netlist": netlist}
+    return butterfly.deck(corner, 2).splitlines()
+
+
+def test_butterfly_pushes_both_states_in_one_process(tmp_path):
+    lines = butterfly_deck(tmp_path, -40.0)
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    steps = [line.split()[0] for line in control if not line.startswith("stop")]
+    assert steps == ["alter", "run", "wrdata", "alter", "run", "wrdata", "quit"]
+    assert "alter ipush dc=0.001" in control and "alter ipush dc=0" in control
+    assert control.index("alter ipush dc=0.001") < control.index("alter ipush dc=0")
+    # only the supplies and the seed are voltage sources
+    assert sorted(line.split()[0] for line in lines if line.startswith("v")) == \
+        ["vseed", "vvdd", "vvdda"]
+
+
+def test_butterfly_stops_a_push_only_after_the_settling(tmp_path):
+    import butterfly
+    lines = butterfly_deck(tmp_path, -40.0)
+    stops = [line for line in lines if line.startswith("stop when")]
+    assert len(stops) == butterfly.CELLS
+    assert stops[3] == f"stop when time > {butterfly.SETTLE_S:g} when v(margin3) < 0.0324"
+    tran = next(line for line in lines if line.startswith(".tran"))
+    end = butterfly.SETTLE_S + butterfly.RAMP_S
+    assert tran == f".tran 1n {end:g} 0 {butterfly.MAX_STEP_S * butterfly.COLD_STEP_SHARE:g} uic"
+
+
+def test_butterfly_runs_faster_at_a_warm_corner(tmp_path):
+    import butterfly
+    import holdarray
+    scale = holdarray.time_scale(25.0)
+    tran = next(line for line in butterfly_deck(tmp_path, 25.0) if line.startswith(".tran"))
+    _, _, end, _, step, _ = tran.split()
+    assert float(end) == pytest.approx((butterfly.SETTLE_S + butterfly.RAMP_S) * scale, rel=1e-5)
+    assert float(step) == pytest.approx(butterfly.MAX_STEP_S * scale, rel=1e-5)
+
+
+def test_settling_time_finds_the_last_entry_into_the_band():
+    rows = [[0.0, 0.0], [1.0, 0.7], [2.0, 0.4], [3.0, 0.3], [10.0, 0.3]]
+    # 0.4 V lies 0.1 V off and 0.3 V on the final value, 20 mV of band
+    assert curves.settling_time(rows, 1, 10.0, 0.02) == pytest.approx(2.8)
+    assert curves.settling_time(rows, 1, 10.0, 1.0) == 0.0
+    with pytest.raises(ValueError):
+        curves.settling_time(rows, 1, 11.0, 0.02)
