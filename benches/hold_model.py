@@ -45,6 +45,12 @@ DRIFT_LIMIT_V = 0.005
 # or gmin is divided by 10
 RELTOL = 1e-3
 TOLERANCE_SPREAD = 0.10
+# At -40 C a row current of about 2 fA a bit moved by a quarter when reltol
+# was divided by 10, and one of 13 fA by under 2% (`--tolerances`,
+# doc/notes/model-cold-corners.rst), so there the row is compared only where
+# it carries this much or more.
+RESOLVED_COLD_A = 5e-15
+TOLERANCE_CODES = (0, 1, 2, 3)
 # a resolved hold current stands this many times above the gmin floor
 RESOLVED_FLOOR = 10.0
 # At -40 C the row's current at the low codes is a few femtoamps a bit, near
@@ -227,6 +233,40 @@ def gmin_check():
         print(f"periphery{label}_a = {periphery[0]:.4g}")
 
 
+def tolerances():
+    """The row's current at the lowest codes with gmin and reltol a tenth of the bench's.
+
+    Outside CI: the spread between these runs is the uncertainty of a row
+    current near the simulator's tolerances, which RESOLVED_COLD_A is taken
+    from. A run that fails is reported and fails the mode at its end.
+    """
+    corner = spice.corner()
+    levels = holdarray.row_cut(ROW, corner["dir"])
+    devices = holdarray.devices(corner, levels)
+    pattern = [readback.checkerboard(row) for row in range(holdarray.ROWS)]
+    fed = fed_nets(devices, pattern[ROW])
+    touching = [device for device in devices if set(device[2]) & fed]
+    supplied = {"fed": dict.fromkeys(fed, True),
+                "cells": [device for device in touching if ".xbit" in device[0]],
+                "periphery": [device for device in touching if ".xbit" not in device[0]]}
+    failed = []
+    for code in TOLERANCE_CODES:
+        per_bit, lost, _, _, state, why = settle(corner, code, pattern, levels, supplied)
+        print(f"code{code}_array_pa = {per_bit * 1e12:.6g}")
+        if state != "resolved" and why:
+            print(f"code {code}: {why}")
+        for tighter in ("gmin", "reltol"):
+            try:
+                again = settle(corner, code, pattern, levels, supplied, tighter)[0]
+            except spice.SimulationError as error:
+                failed.append(f"code {code} at {tighter} / 10: {error}")
+                continue
+            print(f"code{code}_array_{tighter}_tenth_pa = {again * 1e12:.6g}")
+            print(f"code{code}_{tighter}_change_pct = {100 * abs(again - per_bit) / per_bit:.4g}")
+    if failed:
+        raise spice.SimulationError("; ".join(failed))
+
+
 def fit_only():
     """The fit bench of benches/model_fit.toml: the model's tables in $SIGNOFF_DIR."""
     corner = spice.corner()
@@ -280,6 +320,10 @@ def main():
             break
         lowest = code
         print(f"code{code}_array_vg_v = {vg:.5g}")
+        if state == "resolved" and corner["temp"] < 0 and per_bit < RESOLVED_COLD_A:
+            state, why = "retained", (f"{per_bit * 1e15:.3g} fA per bit at -40 C is under "
+                                      f"{RESOLVED_COLD_A * 1e15:g} fA, where the simulator's "
+                                      f"tolerances move it by up to a quarter")
         if state == "retained":
             print(f"code {code} of the row keeps its data, but its current is not resolved: {why}")
             continue
@@ -290,35 +334,21 @@ def main():
     if not array:
         raise spice.SimulationError("the row's current is resolved at no code")
 
-    # the least current again at gmin / 10, and at -40 C at reltol / 10 as
-    # well; a code whose current moves more than TOLERANCE_SPREAD with them
-    # keeps its data, but its current is not resolved
-    checks = ("gmin", "reltol") if corner["temp"] < 0 else ("gmin",)
+    # the least current again at gmin / 10; a code whose current moves more
+    # than TOLERANCE_SPREAD with it keeps its data, but its current is not resolved
     while name in GMIN_CORNERS or corner["temp"] < 0:
         least = min(array, key=lambda code: array[code][0])
-        changes, failed = {}, ""
-        for tighter in checks:
-            try:
-                again, lost, _, _, _, _ = settle(corner, least, pattern, levels, supplied, tighter)
-            except spice.SimulationError:
-                # At ss_cold reltol 1e-4 stopped the power-up of code 1 with a time
-                # step too small; the current is then not shown to be resolved. The
-                # reason is left in the run's log, because the sign-off takes
-                # ngspice's own words in a bench's output as a failed bench.
-                failed = (f"its run at {tighter} / 10 stopped early "
-                          f"(model_row_code{least}_tenth_{tighter}.log)")
-                break
-            if lost:
-                raise spice.SimulationError(f"code {least} loses cells at {tighter} / 10")
-            changes[tighter] = abs(again - array[least][0]) / array[least][0]
-            print(f"code{least}_array_{tighter}_tenth_pa = {again * 1e12:.6g}")
-            print(f"code{least}_{tighter}_change_pct = {100 * changes[tighter]:.4g}")
-        if not failed and max(changes.values()) <= TOLERANCE_SPREAD:
-            print(f"gmin_change_pct = {100 * changes['gmin']:.4g}")
+        again, lost, _, _, _, _ = settle(corner, least, pattern, levels, supplied, "gmin")
+        if lost:
+            raise spice.SimulationError(f"code {least} loses cells at gmin / 10")
+        change = abs(again - array[least][0]) / array[least][0]
+        print(f"code{least}_array_gmin_tenth_pa = {again * 1e12:.6g}")
+        print(f"code{least}_gmin_change_pct = {100 * change:.4g}")
+        if change <= TOLERANCE_SPREAD:
+            print(f"gmin_change_pct = {100 * change:.4g}")
             break
-        why = failed or (f"it moves by {100 * max(changes.values()):.3g}% with the "
-                         f"simulator's tolerances")
-        print(f"code {least} of the row keeps its data, but its current is not resolved: {why}")
+        print(f"code {least} of the row keeps its data, but its current is not resolved: "
+              f"it moves by {100 * change:.3g}% at gmin / 10")
         del array[least]
         if not array:
             raise spice.SimulationError("the row's current is resolved at no code")
@@ -366,8 +396,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        {"--fit-only": fit_only, "--window": window,
-         "--gmin-check": gmin_check}.get(" ".join(sys.argv[1:]), main)()
+        {"--fit-only": fit_only, "--window": window, "--gmin-check": gmin_check,
+         "--tolerances": tolerances}.get(" ".join(sys.argv[1:]), main)()
     except (spice.SimulationError, ValueError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

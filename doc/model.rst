@@ -160,10 +160,11 @@ at gmin 1e-19 and abstol 1e-20, because its currents at the low codes are femtoa
 keeps its data when no cell is lost, VG lies inside the supply range and VG does not rise by
 more than 5 mV between its means over the second and the last quarter of the hold. Its
 current counts only where it is resolved as well: VG's two means within 5 mV, and the current
-ten times above the gmin floor. The least resolved current is settled again at gmin / 10
-(tt and the cold corners) and at -40 C also at reltol / 10, and when either moves it by more
-than 10% the code keeps its data but its current is not resolved, and the next code up is
-checked in the same way. The model is fitted a second time at gmin 1e-16, and the spread of
+ten times above the gmin floor, and at -40 C at least 5 fA a bit, because there a current of
+about 2 fA a bit moved by a quarter when reltol was divided by 10 while one of 13 fA moved by
+under 2% (section 5). The least resolved current is settled again at gmin / 10 (tt and the
+cold corners), and when it moves by more than 10% the code keeps its data but its current is
+not resolved, and the next code up is checked in the same way. The model is fitted a second time at gmin 1e-16, and the spread of
 the two fits at every compared code is the model's own uncertainty (model_gmin_spread_pct).
 
 The bench prints both figures at every code, and leakage_error_pct, the worst difference over
@@ -231,7 +232,10 @@ The trimmed code is the same from the row, the controller and benches/trim_codes
 every corner. The row's least compared current moved by 0.14% at tt, 0.85% at ss_cold (code 2)
 and 0.10% at sf_cold (code 1) at gmin / 10, and by 0.54% (ss_cold) and 1.7% (sf_cold) at
 reltol / 10. The model fitted at gmin 1e-16 differs from the one at 1e-17 by 0.009% or less
-at every compared code. The runs took from 1 minute (tt) to 11 minutes (ss_cold) on one core.
+at every compared code. The runs took from 1 minute (tt) to 11 minutes (ss_cold) on one core
+with the reltol check inside the bench; with the check moved outside CI and the 5 fA bound in
+its place, the bench took 5.7 minutes at ss_cold and 2.4 at sf_cold (build/runs/model2_ss_cold
+and model2_sf_cold), with the same comparisons and figures.
 Before gmin's current was taken out and the row's current summed like the blocks', the worst
 errors were 4.6% (tt), 4.8% (ff_hot), 15.3% (fs_hot) and 8.3% at every warm code of sf_cold
 (doc/notes/model-cold-corners.rst).
@@ -244,7 +248,10 @@ transient meets the simulator's tolerances. At sf_cold and code 0 the row draws 
 at reltol 1e-3 and 2.66 fA at 1e-4, against the model's 2.75 fA; at ss_cold and code 0 it
 draws 0.24 fA to 0.34 fA against the model's 0.40 fA, and the run at reltol 1e-4 at code 1
 does not finish its power-up. These spreads are the uncertainty of those figures
-(doc/notes/model-cold-corners.rst), and the bench does not compare them. Near vg_lost a cell's
+(doc/notes/model-cold-corners.rst), and the bench does not compare a current under 5 fA a bit
+at -40 C. The spreads come from the bench benches/model_fit.toml model_tolerances (`signoff
+sim benches/model_fit.toml model_tolerances --corner ss_cold`), which settles the row at codes
+0 to 3 at gmin / 10 and at reltol / 10, outside CI. Near vg_lost a cell's
 DC state follows gmin (section 2), so the model's vg_lost at -40 C is known to about 80 mV.
 
 The model's SNM is that of one cell with VG held. In the live row VG rises while a pushed cell

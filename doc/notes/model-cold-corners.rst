@@ -187,7 +187,12 @@ still falling at the end of the tighter run, while the model gives 0.40 fA. At s
 code 1 the run at reltol 1e-4 stopped in the power-up with a time step too small, so that code
 is not compared either, although its row figure lies 4.0% from the model's. These spreads are
 the uncertainty of those figures, and the bench counts such a code as keeping its data without
-comparing its current.
+comparing its current. The bench first found these codes by settling the least current again
+at reltol / 10 in every run, which took 6 of its 11 minutes at ss_cold. That check now runs
+outside CI (model_tolerances in benches/model_fit.toml), and the bench compares a row current
+at -40 C only from 5 fA a bit up: the currents of about 2 fA a bit moved by a quarter with
+reltol, the next ones up (13 fA) by under 2%. It then made the same comparisons in 5.7 minutes
+at ss_cold and 2.4 at sf_cold (build/runs/model2_ss_cold, build/runs/model2_sf_cold).
 
 Both cold corners retain at every code in the row, as the model says, and a trim at -40 C
 keeps code 2. The row confirms the model's lowest retaining code at ss_cold, sf_cold and tt,
