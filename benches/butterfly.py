@@ -7,11 +7,12 @@
 The cell under test is the netlisted critail_bitcell with its cross-coupled
 gates fed through two ganged noise sources; the row's tail, 15 other cells,
 the hold-bias generator and the bitline periphery are the real ones. Each
-stored state is pushed in a run of its own: the row settles in hold from the
-written state, then the noise ramps slowly against the cell under test. The
-SNM of a push is the noise at which the row loses its first bit, the cell
-under test's or a neighbour's, because a row in hold fails as a whole. Both
-runs of one sample share its mismatch draw. Prints snm_mv.
+stored state is pushed in a transient of its own: the row settles in hold
+from the written state, then the noise ramps slowly against the cell under
+test. The SNM of a push is the noise at which the row loses its first bit,
+the cell under test's or a neighbour's, because a row in hold fails as a
+whole. Both transients of one sample run in one ngspice process, so they
+share its mismatch draw. Prints snm_mv.
 
 A DC sweep of the noise was tried first: at gmin 1e-17 most of its points
 needed gmin stepping, which throws the tracked state away.
@@ -25,18 +26,26 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import curves, readback, snm, spice, stimulus, trimcodes  # noqa: E402
+import holdarray  # noqa: E402
 
 CELLS = 16
-# VG settles in seconds at the cold corners; the noise then ramps at
-# vdd/2000 per second, slow against VG's own time constant. A step of 5 s
-# moves the noise by vdd/400; at four times that, neighbours appeared to go
-# first and the SNM read 6 mV low at tt.
-SETTLE_S = 100.0
-RAMP_S = 600.0
-MAX_STEP_S = 5.0
+# Timeline at -40 C, where VG takes up to 2 s to settle at code 2, run faster
+# at a warmer corner by holdarray.time_scale. The noise ramps over 0.3 vdd in
+# RAMP_S, slow against VG's own time constant, and a step moves it by
+# vdd/400; at four times that, neighbours appeared to go first and the SNM
+# read 6 mV low at tt.
+SETTLE_S = 30.0
+RAMP_S = 180.0
+MAX_STEP_S = 1.5
+# Below 0 C the step is halved: at abstol 1e-18 the longer steps failed
+# Newton so often that they cost three times the iterations.
+COLD_STEP_SHARE = 0.5
 # At ss_cold and code 2 VG wanders by up to 7 mV in the settling transient, at
 # femtoamps; 10 mV of VG moves the SNM by about 2 mV (doc/notes/vg-wander.rst).
 DRIFT_LIMIT_V = 0.010
+ARRIVAL_SHARE = 8
+# a push stops once a cell's storage nodes are this close, long after its loss
+STOP_FRACTION = 0.02
 RAMP = "2n"
 TAIL = ROOT / "netlist" / "critail_tail.sp"
 
@@ -83,15 +92,15 @@ def row_pattern(stored):
     return word | 1 if stored else word & ~1
 
 
-def timeline(vdd, stored):
+def timeline(vdd, stored, scale=1.0):
     """The noise ramp as PWL points (s, V) and the push window.
 
     A stored 1 is pushed by a falling vn, a stored 0 by a rising one.
     """
     vmax = 0.3 * vdd
-    end = SETTLE_S + RAMP_S
-    points = [(0.0, 0.0), (SETTLE_S, 0.0), (end, -vmax if stored else vmax)]
-    return points, (SETTLE_S, end)
+    settle, end = SETTLE_S * scale, (SETTLE_S + RAMP_S) * scale
+    points = [(0.0, 0.0), (settle, 0.0), (end, -vmax if stored else vmax)]
+    return points, (settle, end)
 
 
 def hold_bias(corner, code):
@@ -107,18 +116,28 @@ def hold_bias(corner, code):
     return [f"ihs 0 hs pwl(0 0 {RAMP} {current:.6g})", f"rhs hs 0 {stimulus.SOURCE_OHMS}"]
 
 
-def deck(corner, code, stored):
+def deck(corner, code):
+    """Both pushes of one sample, the stored 1 first.
+
+    The pushed state is the level of node push (1, then 0 by alter), which
+    picks the seed of the cell under test and the sign of the noise. Every
+    level here is a Norton source, because with a voltage source for the
+    push level the transient crawled (doc/notes/butterfly-levels.rst).
+    """
     vdd = corner["vdd"]
-    pattern = row_pattern(stored)
-    points, _ = timeline(vdd, stored)
+    scale = holdarray.time_scale(corner["temp"])
+    step = MAX_STEP_S * scale * (COLD_STEP_SHARE if corner["temp"] < 0 else 1.0)
+    points, (settle, end) = timeline(vdd, 0, scale)
     lines = ["* critail hold SNM, live row", f".include {corner['header']}",
              f".include {corner['netlist']}", f".include {TAIL}", noisy_cell(corner["netlist"].read_text()),
              ".option num_threads=1 klu method=gear gmin=1e-17 abstol=1e-18",
              # the row's operating point does not converge at gmin 1e-17, so the
              # run starts from zero and ramps the supplies and controls up
              f"vvdda vdda 0 pwl(0 0 {RAMP} {vdd})", f"vvdd vdd 0 pwl(0 0 {RAMP} {vdd})",
-             "inoise 0 nz pwl(" + " ".join(f"{t:g} {v / 1e3:.6g}" for t, v in points) + ")",
-             "rnoise nz 0 1e3"]
+             "ipush 0 push 1e-3", "rpush push 0 1e3",
+             "inoise 0 ramp pwl(" + " ".join(f"{t:g} {v / 1e3:.6g}" for t, v in points) + ")",
+             "rnoise ramp 0 1e3",
+             "bnoise 0 nz i=1e-3*v(ramp)*(1-2*v(push))", "rnz nz 0 1e3"]
 
     # hold controls through the bench's source resistance, as Norton sources
     # for the reason that measure/stimulus.py gives
@@ -143,27 +162,42 @@ def deck(corner, code, stored):
         lines.append(f"xs{column} rbl{column} pchb le leb dout{column} vdda vdd 0 critail_sense")
         lines.append(f"cd{column} dout{column} 0 {stimulus.DOUT_LOAD_FF}f")
 
-    # the stored state, seeded through 1 mS from each high node and ramped away
+    # the stored state, seeded through 1 mS from each high node and ramped
+    # away; margin{column} is the cell's stored difference, positive while it
+    # holds its data
+    pattern = row_pattern(0)
     lines.append("vseed seed 0 pwl(0 1 5n 1 7n 0)")
-    for column in range(CELLS):
-        node = f"xc{column}.qb" if (pattern >> column) & 1 else f"xc{column}.q"
+    lines += ["bseed0 xc0.qb 0 i=1e-3*v(seed)*v(push)*(v(xc0.qb)-v(vdda))",
+              "bseedb0 xc0.q 0 i=1e-3*v(seed)*(1-v(push))*(v(xc0.q)-v(vdda))",
+              "bmargin0 0 margin0 i=(v(xc0.qb)-v(xc0.q))*(2*v(push)-1)", "rmargin0 margin0 0 1"]
+    for column in range(1, CELLS):
+        high, low = ("qb", "q") if (pattern >> column) & 1 else ("q", "qb")
+        node = f"xc{column}.{high}"
         lines.append(f"bseed{column} {node} 0 i=1e-3*v(seed)*(v({node})-v(vdda))")
+        lines += [f"bmargin{column} 0 margin{column} i=v({node})-v(xc{column}.{low})",
+                  f"rmargin{column} margin{column} 0 1"]
 
+    # The transient stops once a cell has flipped or collapsed, because the
+    # rest of the ramp in a lost row only costs time. That is long after the
+    # loss that first_loss finds.
     storage = " ".join(f"v(xc{column}.q) v(xc{column}.qb)" for column in range(CELLS))
-    end = points[-1][0]
-    lines += [f".tran 1n {end:g} 0 {MAX_STEP_S:g} uic",
-              ".control", "run",
-              f"wrdata butterfly_{stored}.txt v(nz) v(vg) v(hs) {storage}",
-              ".endc", ".end"]
+    margins = " ".join(f"v(margin{column})" for column in range(CELLS))
+    lines += [f".save v(nz) v(vg) v(hs) {storage} {margins}",
+              f".tran 1n {end:g} 0 {step:g} uic", ".control"]
+    lines += [f"stop when time > {settle:g} when v(margin{column}) < {STOP_FRACTION * vdd:.4g}"
+              for column in range(CELLS)]
+    for stored in (1, 0):
+        lines += [f"alter ipush dc={stored * 1e-3:g}", "run",
+                  f"wrdata butterfly_{stored}.txt v(nz) v(vg) v(hs) {storage}"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def push(corner, code, stored):
-    """SNM (V) of one push, the first cell lost (0 is the cell under test),
-    VG and HS settled in hold."""
-    name = f"butterfly_{stored}"
-    spice.run(deck(corner, code, stored), name, corner["dir"])
-    rows = curves.read_wrdata(corner["dir"] / f"{name}.txt", 3 + 2 * CELLS)
+def push(corner, stored):
+    """SNM (V) of one push from its table, the first cell lost (0 is the
+    cell under test), VG and HS settled in hold."""
+    scale = holdarray.time_scale(corner["temp"])
+    rows = curves.read_wrdata(corner["dir"] / f"butterfly_{stored}.txt", 3 + 2 * CELLS)
     pattern = row_pattern(stored)
     times = [row[0] for row in rows]
     differences = []
@@ -174,26 +208,36 @@ def push(corner, code, stored):
         differences.append([sign * (b - a) for a, b in zip(q, qb)])
 
     # VG's drift is taken between its means over two quarters of the settling,
-    # because at ss_cold the time step alone moves VG by several mV
-    early = curves.window_mean(rows, 2, SETTLE_S / 4, SETTLE_S / 2)
-    late = curves.window_mean(rows, 2, 3 * SETTLE_S / 4, SETTLE_S)
+    # because at ss_cold the time step alone moves VG by several mV. VG must
+    # also have come within the drift limit in an eighth of the settling, so
+    # that the ramp stays slow against VG's own time constant. With VG at a
+    # seventh of the settling (fs_hot) VG lagged the ramp and the SNM read up
+    # to 8 mV high.
+    points, window = timeline(corner["vdd"], stored, scale)
+    settle = window[0]
+    early = curves.window_mean(rows, 2, settle / 4, settle / 2)
+    late = curves.window_mean(rows, 2, 3 * settle / 4, settle)
     if abs(late - early) > DRIFT_LIMIT_V:
         raise spice.SimulationError(f"VG still moved {abs(late - early) * 1e3:.1f} mV late in hold")
-    settled = curves.sample(rows, SETTLE_S)[2]
-    loss = snm.first_loss(times, differences, SETTLE_S)
+    settled = curves.sample(rows, settle)[2]
+    arrival = curves.settling_time(rows, 2, settle, DRIFT_LIMIT_V)
+    if arrival > settle / ARRIVAL_SHARE:
+        raise spice.SimulationError(f"VG took {arrival:.3g} s to settle, over 1/{ARRIVAL_SHARE} "
+                                    f"of the {settle:.3g} s of hold")
+    loss = snm.first_loss(times, differences, settle)
     if loss is None:
         raise spice.SimulationError(f"no cell flipped under {corner['vdd'] / 2:g} V of noise")
     time, cell = loss
-    points, window = timeline(corner["vdd"], stored)
     noise = snm.flip_snm(points, time, window)
-    return noise, cell, settled, curves.sample(rows, SETTLE_S)[3]
+    return noise, cell, settled, curves.sample(rows, settle)[3]
 
 
 def main():
     corner = spice.corner()
     code = trimcodes.code_for(corner["name"])
-    one, cell_one, vg_one, hs = push(corner, code, 1)
-    zero, cell_zero, vg_zero, _ = push(corner, code, 0)
+    spice.run(deck(corner, code), "butterfly", corner["dir"])
+    one, cell_one, vg_one, hs = push(corner, 1)
+    zero, cell_zero, vg_zero, _ = push(corner, 0)
     print(f"trim_code = {code}")
     print(f"hs_hold_v = {hs:.4g}")
     print(f"vg_hold_v = {max(vg_one, vg_zero):.4g}")

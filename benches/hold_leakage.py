@@ -6,9 +6,10 @@
 
 The array holds the checkerboard with HS from the hold-bias generator, at the
 trimmed code and at code 15, each entered from the written state and settled
-for 100 s. Leakage per bit is the static current that vdda delivers at the
-end of that settling, over 256, so it includes every device that holds a
-bitline high. It is summed over the currents of every MOS terminal on vdda
+for 10 s at -40 C, faster at a warmer corner (holdarray.time_scale). Leakage
+per bit is the static current that vdda delivers at the end of that
+settling, over 256, so it includes every device that holds a bitline high.
+It is summed over the currents of every MOS terminal on vdda
 (measure/supply.py), because the branch current of the supply's source also
 carries the charging current of the last time step, which was wrong by
 picoamps at the cold corners (doc/notes/cold-supply-current.rst). The
@@ -27,7 +28,11 @@ import holdarray  # noqa: E402
 
 ROWS = holdarray.ROWS
 BITS = holdarray.ROWS * holdarray.COLUMNS
-SETTLE_S = 100.0
+# Settling time and longest step at -40 C, where VG settles in about 2 s.
+# Longer steps fail Newton again and again at -40 C, and from 3 s on every
+# step costs seconds; 10 s gave the figures of 100 s within 0.5 %.
+SETTLE_S = 10.0
+MAX_STEP_S = 0.75
 # corners of the project's row hold_gmin, where the run at gmin / 10 is made
 GMIN_CORNERS = ("tt", "ss_cold")
 # VG may move this much over the second half of the settling time
@@ -67,14 +72,17 @@ def settle(corner, code, pattern, name, supplied, gmin=holdarray.GMIN, control=(
     SUPPLIED lists the devices on vdda; the log also holds what CONTROL
     prints at the end of the settling.
     """
-    measures = [f".meas tran lost find v(lost) at={SETTLE_S:g}"]
+    scale = holdarray.time_scale(corner["temp"])
+    end = SETTLE_S * scale
+    measures = [f".meas tran lost find v(lost) at={end:g}"]
     for row in range(ROWS):
-        for label, at in (("vghalf", SETTLE_S / 2), ("vgend", SETTLE_S)):
+        for label, at in (("vghalf", end / 2), ("vgend", end)):
             measures.append(f".meas tran {label}{row} find v(xarr.vg{row}) at={at:g}")
-    measures += source_lines(corner, code, SETTLE_S) if sources else []
-    text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S, gmin=gmin,
+    measures += source_lines(corner, code, end) if sources else []
+    text = holdarray.deck(corner, pattern, code=code, end_s=end, gmin=gmin,
                           saves=["v(pins)"] if sources else (),
-                          control=supply.print_lines(supplied) + list(control))
+                          control=supply.print_lines(supplied) + list(control),
+                          max_step_s=MAX_STEP_S * scale)
     log = spice.run(with_measures(text, measures), name, corner["dir"])
     values = spice.read_values(log)
     lost = round(spice.require(values, ["lost"])[0])

@@ -25,8 +25,22 @@ RAMP_S = 2e-9
 SEED_S = 10e-9
 UPPER_LEVELS = ["netlist/critail_array.sp", "netlist/critail_column.sp", "netlist/critail_tail.sp"]
 
+# ---------------------------------------------------------------- hold timing
+# VG charges from the row's leakage alone. At code 2 it settles in up to 2 s
+# at -40 C (ss_cold), 17 ms at 25 C (tt) and 1.4 ms at 105 C (fs_hot), so
+# the slowest row doubles its speed about every 14 K. The hold benches size
+# their timelines at -40 C and run them faster by time_scale at a warmer
+# corner, doubling every 15 K so that the slowest process keeps its margin.
+COLD_C = -40.0
+DOUBLING_K = 15.0
+
 
 CELL_NODES = ("q", "qb", "a")
+
+
+def time_scale(temp):
+    """Factor on a hold timeline sized at -40 C, for a corner at TEMP (C)."""
+    return 2.0 ** (-max(temp - COLD_C, 0.0) / DOUBLING_K)
 
 
 def cell(row, column, node):
@@ -102,13 +116,14 @@ def row_cut(row, folder):
 
 
 def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, saves=(),
-         control=(), rows=range(ROWS), upper_levels=None, abstol=1e-18):
+         control=(), rows=range(ROWS), upper_levels=None, abstol=1e-18, reltol=None,
+         max_step_s=MAX_STEP_S):
     """Transient of the array in hold to END_S seconds.
 
     HS comes from the generator at CODE, or from the bench as a PWL of
     (seconds, fraction of vdd) HS_POINTS. The node `lost` counts the cells
     of ROWS that no longer hold PATTERN. UPPER_LEVELS replaces the array's
-    netlists, for a row cut.
+    netlists, for a row cut. RELTOL, when given, replaces ngspice's own.
     """
     if (code is None) == (hs_points is None):
         raise ValueError("HS needs exactly one of a code and a bench waveform")
@@ -117,7 +132,8 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
     lines = ["* critail array in hold", f".include {corner['header']}",
              f".include {corner['netlist']}"]
     lines += [f".include {ROOT / p}" for p in (upper_levels or UPPER_LEVELS)]
-    lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol={abstol:g}")
+    lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol={abstol:g}"
+                 + (f" reltol={reltol:g}" if reltol else ""))
     def ramp(value):
         return f"pwl(0 0 {RAMP_S:g} {value:.6g})"
 
@@ -156,7 +172,7 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
 
     vgs = " ".join(f"v(xarr.vg{row})" for row in rows)
     lines.append(f".save v(hs) i(vvdda) i(vvdd) v(lost) {vgs} " + " ".join(saves))
-    lines.append(f".tran 1n {end_s:g} 0 {MAX_STEP_S:g} uic")
+    lines.append(f".tran 1n {end_s:g} 0 {max_step_s:g} uic")
     if control:
         # without quit, batch mode runs the analysis again after the block
         lines += [".control", "run"] + list(control) + ["quit", ".endc"]

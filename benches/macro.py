@@ -6,7 +6,6 @@
 import os
 import random
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,12 +19,17 @@ ROWS = 16
 GMIN = 1e-17
 STEP_NS = 0.1
 MAX_STEP_NS = 1.0
-# A restart spends most of its time in 1 us of hold with nothing moving; the
-# truncation error and the clock's breakpoints set its steps at the edges.
+# The clock's edges and the truncation error set the steps of a write or a
+# restart; the maximum step only adds points in the quiet halves of a cycle.
+# A restart spends most of its time in 1 us of hold with nothing moving.
+WRITE_MAX_STEP_NS = 5.0
 RESTART_MAX_STEP_NS = 20.0
-# VG charges from the row's leakage alone, in seconds at the cold corners
-SETTLE_NS = 100e9
-SETTLE_MAX_STEP_NS = 5e9
+# VG charges from the row's leakage alone: the settling time at -40 C, run
+# faster at a warmer corner by holdarray.time_scale. VG settles in about 2 s
+# at -40 C; steps of seconds there fail Newton again and again, and 30 s of
+# settling cost three times 10 s for a state within 0.4 mV of it.
+SETTLE_NS = 10e9
+SETTLE_MAX_STEP_NS = 0.75e9
 HOLD_NS = 1000.0
 # a hold run powers up instead of solving an operating point (see deck)
 RAMP_NS = 2.0
@@ -119,14 +123,15 @@ def state_measures(prefix, at_ns, nodes=("q", "qb")):
 
 
 def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(), measures=(),
-         control=(), power_up=False, state=None):
+         control=(), power_up=False, state=None, max_step_ns=None, bypass=False):
     """A transient of the whole macro over SCHEDULE.
 
     It starts from the words STORED holds, seeded, or from the node voltages
     of STATE, held by .ic while the operating point is solved. Reads are
     measured as r{index}_b{bit} and the state at the end as
     s{row}_{column}_{node}. A run with HOLD settles hold, so it takes the
-    tiny gmin and abstol that hold currents need, and long steps.
+    tiny gmin and abstol that hold currents need, and long steps. BYPASS
+    turns on ngspice's device bypass.
     """
     vdd = corner["vdd"]
     lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
@@ -140,10 +145,16 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
         # point costs about a second. At KLU's default pivot tolerance it took
         # 200 iterations; at pivrel 0.1 gmin stepping solves either pattern in
         # about a minute, where direct Newton failed on one of them first
-        # (doc/notes/wake-up-restart.rst).
-        lines.append(".option num_threads=1 klu pivrel=0.1 noopiter")
+        # (doc/notes/wake-up-restart.rst). Gmin steps of a factor 100 took a
+        # third fewer iterations than ngspice's 10, and 1000 twice as many.
+        lines.append(".option num_threads=1 klu pivrel=0.1 noopiter gminfactor=100")
     else:
         lines.append(".option num_threads=1 klu")
+    # Bypass reuses a device's last evaluation while its terminals stay within
+    # the tolerances. Most of the array sits still in a write or a restart,
+    # and a write took three quarters of the time on the same time points.
+    if bypass:
+        lines[-1] += " bypass=1"
     lines += stimulus.dut_lines()
     lines += schedule.sources(vdd, RAMP_NS if power_up else None)
     if state is not None:
@@ -160,9 +171,10 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
     saved += [f"v({stimulus.cell_node(row, column, node)})"
               for row in range(ROWS) for column in range(stimulus.WIDTH) for node in ("q", "qb")]
     lines.append(".save " + " ".join(dict.fromkeys(saved)))
-    max_step = SETTLE_MAX_STEP_NS if hold else RESTART_MAX_STEP_NS if state else MAX_STEP_NS
+    if max_step_ns is None:
+        max_step_ns = SETTLE_MAX_STEP_NS if hold else RESTART_MAX_STEP_NS if state else MAX_STEP_NS
     start = " uic" if power_up else ""
-    lines.append(f".tran {STEP_NS}n {stop:.15g}n 0 {max_step:g}n{start}")
+    lines.append(f".tran {STEP_NS}n {stop:.15g}n 0 {max_step_ns:g}n{start}")
     for index, (row, time_ns) in enumerate(schedule.reads):
         for bit in range(stimulus.WIDTH):
             lines.append(f".meas tran r{index}_b{bit} find v(dout{bit}) at={time_ns:.15g}n")
@@ -180,9 +192,7 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
 OP_FAILED = "operating point could not be simulated"
 # Corners where no operating point of the whole macro converges at gmin 1e-17,
 # so that every hold run powers up from zero (run_hold). Trying the operating
-# point first cost 2 minutes a run there, and a hold run that powers up takes
-# about 6 minutes, so at these corners the bench's two chains of runs go side
-# by side, one more ngspice process of 2.5 GB for the length of the bench.
+# point first cost 2 minutes a run there.
 POWER_UP_CORNERS = ("ss_cold",)
 # hold runs of this process that had to power up, printed by the benches
 POWER_UPS = [0]
@@ -208,17 +218,18 @@ def run_hold(corner, name, build):
     return spice.run(build(True), name, corner["dir"]), 1
 
 
-def enter_hold(schedule):
+def enter_hold(schedule, scale=1.0):
     """Raise hold with the clock stopped and let VG settle; returns the settled time.
 
     The state at the end of the settling time is the DC hold solution reached
     from the written state, as the trim's own hold at each code reaches it.
+    SCALE is the corner's factor on the settling time.
     """
     # the array settles for a cycle after the seed before hold rises; a hold
     # edge 8 ns after the seed ended gave "timestep too small" at sf_cold
     schedule.wait(SEED_END_NS + 13.0)
     schedule.set_hold(1)
-    schedule.wait(SETTLE_NS)
+    schedule.wait(SETTLE_NS * scale)
     return schedule.time_ns
 
 
@@ -335,19 +346,22 @@ def write_run(corner, code, name, pattern, start, read_each):
         if read_each:
             schedule.cycle(Cycle("read", row))
     schedule.cycle(Cycle("idle"))
-    text = spice.run(deck(corner, name, schedule, start), name, corner["dir"])
+    text = spice.run(deck(corner, name, schedule, start, max_step_ns=WRITE_MAX_STEP_NS, bypass=True),
+                     name, corner["dir"])
     values = spice.read_values(text)
     return read_errors(values, schedule, pattern, corner["vdd"]), stored_of(values)
 
 
 def settle_run(corner, code, name, stored, gmin=GMIN, control=(), strict=True):
     """Hold entry alone; returns words, drift, values and log."""
+    scale = holdarray.time_scale(corner["temp"])
     schedule = Schedule(hold=0, code=code)
-    settled_ns = enter_hold(schedule)
+    settled_ns = enter_hold(schedule, scale)
     schedule.wait(1.0)
     log, started = run_hold(corner, name, lambda power_up: deck(
         corner, name, schedule, stored, hold=True, gmin=gmin, probes=probes_for_hold(),
-        measures=settle_measures(settled_ns), control=control, power_up=power_up))
+        measures=settle_measures(settled_ns), control=control, power_up=power_up,
+        max_step_ns=SETTLE_MAX_STEP_NS * scale))
     POWER_UPS[0] += started
     values = spice.read_values(log)
     return settled(values, strict) + (values, log)
@@ -372,7 +386,7 @@ def restart_run(corner, code, name, pattern, state):
     wave = ["v(hold)", f"v({vg_node(0)})", f"v({stimulus.cell_node(0, 0, 'q')})",
             f"v({stimulus.cell_node(0, 0, 'qb')})", f"v({stimulus.cell_node(0, 0, 'a')})", "v(dout0)"]
     text = spice.run(deck(corner, name, schedule, state=state, probes=probes,
-                          measures=restart_measures(HOLD_NS),
+                          measures=restart_measures(HOLD_NS), bypass=True,
                           control=[f"write {name}.raw {' '.join(wave)}"]), name, corner["dir"])
     values = spice.read_values(text)
     error = restart_error(values, state)
@@ -400,13 +414,11 @@ def main():
 
     # The first pattern is written over its inverse, every row read in the
     # cycle after its write; the inverse is written over the first pattern,
-    # adjacent rows back to back. The two chains share nothing; where hold
-    # runs power up they run side by side.
-    with ThreadPoolExecutor(2 if corner["name"] in POWER_UP_CORNERS else 1) as pool:
-        run_1 = pool.submit(chain, one, first, second, True)
-        run_2 = pool.submit(chain, two, second, first, False)
-        before, in_hold, drift_1, after_1, error_1, moved_1 = run_1.result()
-        _, in_hold_2, drift_2, after_2, error_2, moved_2 = run_2.result()
+    # adjacent rows back to back. The two chains share nothing, but they run
+    # one after the other, because the sign-off runs six or more whole-macro
+    # simulations at once and each holds 2.6 GB.
+    before, in_hold, drift_1, after_1, error_1, moved_1 = chain(one, first, second, True)
+    _, in_hold_2, drift_2, after_2, error_2, moved_2 = chain(two, second, first, False)
 
     # a cell lost in a settling run counts as read wrong even where the restart read it right
     lost_1 = bit_difference(in_hold, first)

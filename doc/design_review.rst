@@ -65,8 +65,11 @@ marked as not covered stays on the pending list until its part is built.
        100 s before the state is taken and fail if VG still moves.
      - Settling check in the macro, hold_leakage, butterfly and model benches. The trim
        bench (trim_logic) has a case whose hold is too short for its model to settle, which
-       must give a code that its check flags as wrong; the controller's HOLD_CYCLES is set
-       from the model's times to lose the data at the first failing code.
+       must give a code that its check flags as wrong. The controller's HOLD_CYCLES (2^26,
+       1.34 s) was set from the model's times to lose the data at tt and ff_hot, not at the
+       coldest corner, where a failing code loses it only after 10 to 30 s (finding 28). The
+       design no longer needs a cold loss to show: no code of the ladder fails at -40 C, and
+       the window codes come from the controller with that hold against the model's times.
    * - 6
      - A model of 16 identical cells is 33% off near the trimmed code, because a
        checkerboard row has cells with two off pfets and cells with one.
@@ -256,3 +259,99 @@ patterns that its own benches did not use. Its findings continue the numbering a
      - Each polarity is pushed from its own settled hold state, and the SNM of a push is the
        noise at which the row loses its first bit (doc/notes/row-collapse.rst).
      - butterfly at every corner, which prints which bit was lost first.
+
+3 Findings on the drawn column, the model and the trim
+======================================================
+
+The landed macro with its drawn column, model, trim controller and flow was reviewed by
+reading its netlists, benches, model and documents, by a clean-clone CI run, and by
+butterfly runs at conditions that its own benches did not cover, such as a code kept by a
+cold trim held hot. Its findings continue the numbering at 27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - A code kept by a cold trim lost its SNM when the die warmed: an ff die trimmed at
+       -40 C kept code 2 (19/200 of vdd), which at 105 C left 0.46 V across the cells, 68.2 mV
+       nominal and 35.6 mV at mean minus 3 sigma; an sf die trimmed at -40 C and held at 75 C
+       gave 81.7 mV nominal.
+     - serious
+     - The taps were placed again so that code 2, the lowest code that any trim keeps, holds
+       the data with its SNM at the hot end of every process (26/200 of vdd); codes 0 and 1
+       lie above every cold edge and find the hot edges of the fast process
+       (doc/notes/trim-window.rst). The leakage ratio at fs_hot gives up the stretch of 5.
+     - The window rows of signoff/critail.toml: window_snm_ff and window_readback_ff (ff at
+       105 C) and window_snm_sf and window_readback_sf (sf at 105 C and 1.62 V), each with
+       the window code of benches/window_codes.csv, which `make trim-codes` writes from the
+       model and the controller at -40 to 105 C.
+   * - 28
+     - The hold per code (2^26 cycles, 1.34 s) was sized from tt and ff_hot; at sf_cold a
+       failing code loses its data only after 10 to 30 s, so a cold trim passes codes that
+       fail and keeps the edge itself.
+     - serious
+     - The controller is unchanged. No code of the new ladder fails at -40 C by the physical
+       model, so a cold trim keeps code 2 because code 0 retains, not because a loss was
+       missed, and code 2 is safe hot (finding 27). The window codes come from the
+       controller in Icarus with its real hold against the model's time to lose the data.
+     - trim_logic cases slow_edge (an edge at code 6 that loses the data after 10 s: the
+       controller keeps 8, not the failing edge) and slow_floor (codes 0 and 1 lose it after
+       10 s: code 2), and the window cases of every process at -40 and 105 C; the off-by-one
+       fault is still caught.
+   * - 29
+     - The model's cold edges were gmin's: its DC block runs at gmin 1e-17 sank about
+       1e-16 A a cell through the junctions at VG's level, so the model put every process's
+       edge at -40 C below code 0, while row 0 at gmin 1e-19 lost code 1 at sf_cold.
+     - serious
+     - gmin's current is taken off every junction of the block runs, whose currents are
+       summed over the devices instead of read from the sources' branch currents, and the
+       row is summed in the same way (doc/notes/model-cold-corners.rst, fourth attempt).
+       With the new taps every edge at -40 C lies below code 0 by the physical model.
+     - model bench at every corner (model_agreement, met at all five, with the model fitted
+       again at gmin 1e-16 and the row's gmin floor under a tenth of every compared
+       current); model_gmin in benches/model_fit.toml outside CI; `make window`.
+   * - 30
+     - At ff_hot the column logic on vdd drew 7.6 uA in hold beside the array's 58.8 nA and
+       the generator's 1.2 uA, so gating cut the macro's total by only 1.27 times.
+     - serious
+     - Not fixed yet: the periphery on vdd that is off in hold must be made of long or
+       high-threshold devices, or its supply gated, to at most the generator's current.
+     - Not covered yet; listed in signoff/pending (periphery_hold_current).
+   * - 31
+     - CI took 45 minutes and about 260 CPU-minutes on 8 cores, so a 2-core machine would
+       need over 130 minutes; the butterfly at ss_cold alone took 88 CPU-minutes.
+     - moderate
+     - CPU_FIX
+     - doc/runtimes.rst, with the CPU-minutes of every bench and the whole run.
+   * - 32
+     - hold_gmin gave 3.07% between gmin 1e-17 and 1e-18 at ss_cold, while the model bench's
+       row moved 13.6% between 1e-19 and 1e-20: a gmin/10 comparison shows gmin's share,
+       not the resolution.
+     - minor
+     - A current near the simulator's tolerances carries the spread between two methods as
+       its uncertainty. The model bench compares a row current at -40 C only from 5 fA a
+       bit up, where gmin / 10 and reltol / 10 move it by under 2%; below that the spread
+       reached 25% (doc/model.rst, section 5). With the new taps the trimmed ss_cold hold
+       current is 13.6 fA a bit, where both checks agree within 1%.
+     - model bench at ss_cold and sf_cold; model_tolerances in benches/model_fit.toml
+       outside CI; hold_gmin at tt and ss_cold.
+   * - 33
+     - The datasheet said a stored 0 discharges RBL, and the holdbias bench loaded HS with
+       four times the gate area of the real tails.
+     - minor
+     - The datasheet says a stored 1 (QB high) discharges RBL; the holdbias bench loads HS
+       with the sixteen critail_tail instances and the array's HS wire.
+     - holdbias at every corner (bias_current, and hs_return_ns against the real load).
+   * - 34
+     - Eight of the ten benches are Python that builds its deck from strings and then edits
+       it, so a designer cannot open and run them.
+     - moderate
+     - Not fixed yet: every bench becomes a plain deck with its changing parts as included
+       files.
+     - Not covered yet; listed in signoff/pending (plain_decks).

@@ -75,3 +75,20 @@ def window_mean(rows, column, start, end):
     points.append((end, sample(rows, end)[column]))
     area = sum(0.5 * (a[1] + b[1]) * (b[0] - a[0]) for a, b in zip(points, points[1:]))
     return area / (end - start)
+
+
+def settling_time(rows, column, end, band):
+    """When vector COLUMN last came within BAND of its value at END, interpolated.
+
+    0 when it never left that band before END.
+    """
+    final = sample(rows, end)[column]
+    before = [row for row in rows if row[0] < end]
+    outside = [index for index, row in enumerate(before) if abs(row[column] - final) > band]
+    if not outside:
+        return 0.0
+    last = before[outside[-1]]
+    after = before[outside[-1] + 1] if outside[-1] + 1 < len(before) else sample(rows, end)
+    distance = abs(last[column] - final) - band
+    share = distance / (distance + band - abs(after[column] - final))
+    return last[0] + share * (after[0] - last[0])

@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import spice  # noqa: E402
+from measure.stimulus import Cycle, Schedule  # noqa: E402
+import holdarray  # noqa: E402
 import macro  # noqa: E402
 
 
@@ -69,3 +71,56 @@ def test_restart_error_and_hold_drift_take_the_worst_node():
     del values["lovg0"]
     with pytest.raises(spice.SimulationError):
         macro.hold_drift(values, state)
+
+
+# ---------------------------------------------------------------- run settings
+CORNER = {"name": "tt", "vdd": 1.8, "temp": 25.0, "header": "h.spice", "netlist": "n.spice"}
+
+
+def tran_line(text):
+    return next(line for line in text.splitlines() if line.startswith(".tran"))
+
+
+def option_line(text):
+    return next(line for line in text.splitlines() if line.startswith(".option"))
+
+
+def test_hold_timeline_scales_with_temperature():
+    doubled = holdarray.COLD_C + holdarray.DOUBLING_K
+    assert holdarray.time_scale(-40.0) == 1.0 and holdarray.time_scale(-55.0) == 1.0
+    assert holdarray.time_scale(doubled) == pytest.approx(0.5)
+    assert holdarray.time_scale(25.0) < holdarray.time_scale(0.0) < 1.0
+    schedule = Schedule(hold=0, code=2)
+    settled = macro.enter_hold(schedule, holdarray.time_scale(doubled))
+    assert settled == pytest.approx(macro.SEED_END_NS + 13.0 + macro.SETTLE_NS / 2)
+
+
+def test_write_takes_long_steps_and_bypass_where_the_other_benches_do_not():
+    schedule = Schedule(hold=0, code=2)
+    schedule.cycle(Cycle("write", 3, 0x1234))
+    stored = [0] * macro.ROWS
+    plain = macro.deck(CORNER, "plain", schedule, stored)
+    assert tran_line(plain).endswith(f" 0 {macro.MAX_STEP_NS:g}n")
+    assert "bypass" not in option_line(plain)
+    write = macro.deck(CORNER, "write", schedule, stored, max_step_ns=macro.WRITE_MAX_STEP_NS,
+                       bypass=True)
+    assert tran_line(write).endswith(f" 0 {macro.WRITE_MAX_STEP_NS:g}n")
+    assert option_line(write) == ".option num_threads=1 klu bypass=1"
+
+
+def test_settling_run_keeps_its_tolerances_without_bypass():
+    schedule = Schedule(hold=0, code=2)
+    settled = macro.enter_hold(schedule)
+    text = macro.deck(CORNER, "settle", schedule, [0] * macro.ROWS, hold=True,
+                      measures=macro.settle_measures(settled), max_step_ns=1e9)
+    assert option_line(text) == ".option num_threads=1 klu method=gear gmin=1e-17 abstol=1e-18"
+    assert tran_line(text).endswith(" 0 1e+09n")
+
+
+def test_array_deck_keeps_its_default_step():
+    corner = dict(CORNER, header="h.spice", netlist="n.spice")
+    pattern = [0] * holdarray.ROWS
+    assert tran_line(holdarray.deck(corner, pattern, code=2)).endswith(
+        f" 0 {holdarray.MAX_STEP_S:g} uic")
+    assert tran_line(holdarray.deck(corner, pattern, code=2, end_s=3.0, max_step_s=0.15)) == \
+        ".tran 1n 3 0 0.15 uic"

@@ -194,6 +194,24 @@ at -40 C only from 5 fA a bit up: the currents of about 2 fA a bit moved by a qu
 reltol, the next ones up (13 fA) by under 2%. It then made the same comparisons in 5.7 minutes
 at ss_cold and 2.4 at sf_cold (build/runs/model2_ss_cold, build/runs/model2_sf_cold).
 
+The check outside CI (`signoff sim benches/model_fit.toml model_tolerances --corner C --out
+build/runs/model_tolerances_C`) gave these changes of the row's current per bit at codes 0
+to 3. At ss_cold the runs of codes 1 and 3 at reltol / 10 stopped in the power-up with a time
+step too small, so that run of the check failed, as it must.
+
+======== ==== ============= =============== ================
+Corner   Code Row (fA/bit)  gmin / 10 (%)   reltol / 10 (%)
+======== ==== ============= =============== ================
+ss_cold  0    0.320         6.2             24.8
+ss_cold  1    1.96          8.7             stopped
+ss_cold  2    13.6          0.85            0.54
+ss_cold  3    51.5          0.080           stopped
+sf_cold  0    2.13          4.7             25.0
+sf_cold  1    13.2          0.10            1.7
+sf_cold  2    86.3          0.021           0.079
+sf_cold  3    318           0.0011          0.027
+======== ==== ============= =============== ================
+
 Both cold corners retain at every code in the row, as the model says, and a trim at -40 C
 keeps code 2. The row confirms the model's lowest retaining code at ss_cold, sf_cold and tt,
 and the trimmed code agrees with benches/trim_codes.csv at all three. Near vg_lost a cell's DC
