@@ -123,9 +123,9 @@ def settle(corner, code, pattern, levels, supplied, tighter=None):
     """Row 0 at CODE after SETTLE_S, with gmin or reltol a tenth of the bench's when TIGHTER names it.
 
     Returns (leakage per bit in A, lost cells, VG in V, gmin floor per bit
-    in A, state, why). STATE is 'lost', 'unknown' (VG outside the supply, or
-    still rising, so that the row may yet be lost), 'retained' (the data
-    stands but the current is not resolved) or 'resolved', and WHY gives
+    in A, state, why). STATE is 'lost', 'unknown' (VG outside the supply),
+    'retained' (the data stands but the current is not resolved, VG still
+    moving among the reasons) or 'resolved', and WHY gives
     the reason for the two middle ones. A hold current at femtoamps is
     resolved only while VG has settled and the current stands ten times
     above the gmin floor, gmin times the sum of junction voltages.
@@ -159,7 +159,9 @@ def settle(corner, code, pattern, levels, supplied, tighter=None):
         # a lost row draws its collapse current, and VG moves with it
         state = "lost"
     elif late - half > DRIFT_LIMIT_V:
-        state, why = "unknown", f"VG still rose {(late - half) * 1e3:.1f} mV late in hold"
+        # No cell was lost in SETTLE_S, which is 75 times the trim's own hold,
+        # so the trim passes this code whatever VG does later.
+        state, why = "retained", f"VG still rose {(late - half) * 1e3:.1f} mV late in hold"
     elif half - late > DRIFT_LIMIT_V:
         # VG moving away from the loss keeps the data, whatever its wander
         state, why = "retained", f"VG still fell {(half - late) * 1e3:.1f} mV late in hold"

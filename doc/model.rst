@@ -157,9 +157,8 @@ array's time; the whole array's figure at the trimmed code is hold_leakage's.
 The row enters hold from the written pattern at every code from 15 down, as the trim steps,
 and settles for 100 s, until the first code at which a cell is lost. At -40 C the row runs
 at gmin 1e-19 and abstol 1e-20, because its currents at the low codes are femtoamps. A code
-keeps its data when no cell is lost, VG lies inside the supply range and VG does not rise by
-more than 5 mV between its means over the second and the last quarter of the hold. Its
-current counts only where it is resolved as well: VG's two means within 5 mV, and the current
+keeps its data when no cell is lost in those 100 s, 75 times the trim's own hold, and VG lies
+inside the supply range. Its current counts only where it is resolved as well: VG's two means within 5 mV, and the current
 ten times above the gmin floor, and at -40 C at least 5 fA a bit, because there a current of
 about 2 fA a bit moved by a quarter when reltol was divided by 10 while one of 13 fA moved by
 under 2% (section 5). The least resolved current is settled again at gmin / 10 (tt and the

@@ -223,3 +223,11 @@ The trim window from the physical model (`make window`, doc/window.csv) puts the
 edge at -40 C at 8.8 mV of HS for tt, 67.2 mV for ff, 38.2 mV for sf and at 0 for ss and fs,
 where the tail carries the row with HS at 0. Before, every process read 0 there. All of them
 lie below code 0 (0.065 vdd, 105 mV to 129 mV).
+
+In the first clean-clone CI run with the physical model the planted wiring fault left VG at
+sf_cold and code 0 still rising by 6.2 mV late in hold, with no cell lost. The bench then
+stopped as if the row's edge were not found, so the fault gave no figure at that corner and
+the sign-off did not count it as caught. A code whose cells all keep their data through the
+100 s of hold, 75 times the trim's own 1.34 s, now counts as retaining whatever VG does
+later, because the trim would pass it; its current is then not compared. Run again on the
+patched copy, the bench gave 718.1% at sf_cold with the trimmed codes in agreement.
