@@ -151,8 +151,10 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
     else:
         lines.append(".option num_threads=1 klu")
     # Bypass reuses a device's last evaluation while its terminals stay within
-    # the tolerances. Most of the array sits still in a write or a restart,
-    # and a write took three quarters of the time on the same time points.
+    # the tolerances. Most of the array sits still in a write, which took
+    # three quarters of the time on the same time points. A restart is run
+    # without it, because bypass moved its hold drift from 0.45 to 0.71 mV
+    # and slowed the operating point under .ic.
     if bypass:
         lines[-1] += " bypass=1"
     lines += stimulus.dut_lines()
@@ -386,7 +388,7 @@ def restart_run(corner, code, name, pattern, state):
     wave = ["v(hold)", f"v({vg_node(0)})", f"v({stimulus.cell_node(0, 0, 'q')})",
             f"v({stimulus.cell_node(0, 0, 'qb')})", f"v({stimulus.cell_node(0, 0, 'a')})", "v(dout0)"]
     text = spice.run(deck(corner, name, schedule, state=state, probes=probes,
-                          measures=restart_measures(HOLD_NS), bypass=True,
+                          measures=restart_measures(HOLD_NS),
                           control=[f"write {name}.raw {' '.join(wave)}"]), name, corner["dir"])
     values = spice.read_values(text)
     error = restart_error(values, state)

@@ -71,34 +71,35 @@ itself while it runs.
 ------------------
 
 Code 15 connects HS to VDD, so the tails are fully on. Codes 0 to 14 are taps of a string of
-200 equal res_high_po units from VSS to VDD, so every tap is a fixed ratio of VDD. The taps
-are not uniform: VG moves by four to seven times any step of HS, and the codes are placed
-for the corners' edges (doc/holdbias.rst). The next table gives every tap.
+200 equal res_high_po units from VSS to VDD, so every tap is a fixed ratio of VDD. VG moves
+by four to nine times any step of HS, so the taps are placed for the retention edges of the
+processes rather than spread evenly (doc/holdbias.rst). The next table gives every tap.
 
 ==== ========== =========== =========== ===========
 Code Tap/200    HS (V) 1.62 HS (V) 1.80 HS (V) 1.98
 ==== ========== =========== =========== ===========
-0    0          0.0000      0.0000      0.0000
-1    6          0.0486      0.0540      0.0594
-2    19         0.1539      0.1710      0.1881
-3    21         0.1701      0.1890      0.2079
-4    25         0.2025      0.2250      0.2475
-5    28         0.2268      0.2520      0.2772
-6    31         0.2511      0.2790      0.3069
-7    34         0.2754      0.3060      0.3366
-8    38         0.3078      0.3420      0.3762
-9    42         0.3402      0.3780      0.4158
-10   47         0.3807      0.4230      0.4653
-11   53         0.4293      0.4770      0.5247
-12   60         0.4860      0.5400      0.5940
-13   70         0.5670      0.6300      0.6930
-14   85         0.6885      0.7650      0.8415
+0    13         0.1053      0.1170      0.1287
+1    19         0.1539      0.1710      0.1881
+2    26         0.2106      0.2340      0.2574
+3    31         0.2511      0.2790      0.3069
+4    36         0.2916      0.3240      0.3564
+5    41         0.3321      0.3690      0.4059
+6    46         0.3726      0.4140      0.4554
+7    51         0.4131      0.4590      0.5049
+8    56         0.4536      0.5040      0.5544
+9    61         0.4941      0.5490      0.6039
+10   66         0.5346      0.5940      0.6534
+11   71         0.5751      0.6390      0.7029
+12   76         0.6156      0.6840      0.7524
+13   81         0.6561      0.7290      0.8019
+14   86         0.6966      0.7740      0.8514
 15   VDD        1.620       1.800       1.980
 ==== ========== =========== =========== ===========
 
-Codes 0 and 1 serve to find the edge of the corners whose edge lies inside the ladder. A
-corner that retains at code 0 keeps code 2, which was placed to leave enough supply across
-the cells at sf_cold and enough gating at fs_hot.
+Code 2 is the lowest code that a trim keeps. It is placed so that a cold trim of any process,
+which keeps code 2, still holds the data with its SNM when the die warms to 105 C. Codes 0 and
+1 lie above every process's retention edge at -40 C and find the hot edges of the fast
+process. Above code 2 the taps step by 5 units (doc/notes/trim-window.rst).
 
 4.2 Start-up trim
 -----------------
@@ -136,28 +137,32 @@ pattern, so that both states of every cell are tried, and steps the code down. I
 the first code that loses a bit, keeps the lowest code that retained plus two, capped at 15,
 and never goes below code 0 (code 0 retaining gives code 2). HOLD_CYCLES is 2^26 by default,
 1.34 s at 50 MHz. The hold at a code must outlast the time in which a failing code loses its
-data. By the hold model that is 0.16 s at tt (code 0) and 0.19 ms at ff_hot (code 1), so the
-default leaves a margin of eight. A hold too short for the corner passes codes that lose the
-data later, and the trim bench holds such a case. At -40 C the codes below 2 settle in
-seconds, and row 0 of the array at sf_cold lost code 1 only after 10 to 30 s, which a hold of
-1.34 s does not show; the trim then keeps code 2, which the taps place as a safe hold point
-there (section 4.1). A trim that goes down to code 0 holds 32 times, so a trim takes at most
-43 s.
+data. By the hold model the only code that fails at a locked corner is code 0 at ff_hot, which
+loses it after 0.28 ms, and VG settles at the trimmed code within 0.28 s at every corner
+(ss_cold, model bench of the CI run named in section 6). At -40 C a failing code would take
+10 to 30 s, but by the hold model no code of the ladder fails there: every process's edge at -40 C lies below
+code 0, so a cold trim keeps code 2 because code 0 retains, and code 2 is safe at the hot end
+(section 4.3). A trim that goes down to code 0 holds 32 times, so a trim takes at most 43 s.
 
-A trim overwrites the array. Data that must survive a hold outside the trim's window
-(section 4.3) is therefore held at code 15 until it has been read out; then the trim is
-repeated at the new temperature or supply and the data written back.
+A trim overwrites the array. Data that must survive a hold whose supply may fall by more
+than 5% below the supply at the trim (section 4.3) is therefore held at code 15 until it has
+been read out; then the trim is repeated at the new supply and the data written back.
 
 4.3 Trim window
 ---------------
 
-The retention edge moves with temperature and supply. The hold model gives the lowest
-retaining code of each corner's process at other temperatures and supplies (model bench,
-figures edge_code and edge_hs_mv), listed in the next table.
+The trim runs once, at whatever temperature the part has, and the part then lives over -40 to
+105 C. The retention edge moves with temperature: by the hold model the fast process's edge
+lies at 67 mV of HS at -40 C and at 139 mV at 105 C. The hold model and the trim controller
+together give the code that a trim keeps at each temperature, each code held for the
+controller's own 1.34 s against the model's time to lose the data (`make trim-codes`,
+benches/window_codes.csv, model). The lowest of a process's codes is its window code, the
+code that a trim anywhere in the range can leave it with. The next table lists them, with the
+temperature at which the window code leaves the cells the least supply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12 12
+   :widths: 16 9 9 9 9 9 9 10 20
 
    * - Process of
      - -40 C
@@ -166,70 +171,84 @@ figures edge_code and edge_hs_mv), listed in the next table.
      - 50 C
      - 75 C
      - 105 C
-     - 1.62 V
-     - 1.98 V
+     - Window code
+     - Held at (across the cells)
    * - tt
-     - 0
-     - 1 (17)
-     - 1 (30)
-     - 1 (16)
-     - 0
-     - 0
-     - 1 (31)
-     - 1 (32)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 105 C (1.319 V)
    * - ss_cold
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - -40 C (1.361 V)
    * - ff_hot
-     - 0
-     - 2 (93)
-     - 2 (111)
-     - 2 (127)
-     - 2 (140)
-     - 2 (139)
-     - 2 (133)
-     - 2 (139)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 3
+     - 3
+     - 2
+     - 105 C (0.995 V)
    * - sf_cold
-     - 0
-     - 2 (59)
-     - 2 (75)
-     - 2 (89)
-     - 2 (96)
-     - 2 (52)
-     - 0
-     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 105 C (0.859 V)
    * - fs_hot
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 105 C (1.325 V)
 
-Each entry is the lowest retaining code, with the edge in mV of HS in parentheses where it
-is above 0 V (`make window`, doc/window.csv, model). The temperature columns keep each
-corner's supply and the supply columns its temperature. The edge rises with temperature at
-first and falls again above 50 to 75 C, where the junctions at VG's level sink enough current
-beside the tail to hold VG down.
+Every process keeps code 2 wherever it is trimmed, but for the fast process trimmed at 75 C or
+above, which keeps code 3. Code 2 is therefore held at each process's hot end by rows of the
+project's own configuration, each with 30 mismatch samples, and the macro reads back there.
+The next table gives their figures.
 
-A trimmed code keeps the data as long as the edge stays at or below it. By the model no
-corner's edge rises above code 2 anywhere in -40 to 105 C and 1.62 to 1.98 V, while every
-trimmed code is 2 or more, so a trim keeps retention over the whole range; the macro at the tt
-code at ff_hot and fs_hot, and at the ff_hot code at 1.62 V, read back every bit
-(doc/crossings.rst, transistors). The hold SNM is the narrower window: the code trimmed at
-ff_hot with 1.98 V leaves a nominal SNM of 85.5 mV when the supply falls to 1.62 V, under the
-100 mV of the specification (crossing ff_hot_lv). The rule is therefore to trim again before
-a hold whose supply may be lower than the supply at the trim. The hold SNM at the trimmed code
-was simulated at each corner's own temperature only, so a hold far from the temperature of
-the trim is covered for retention by the model, not for its SNM limit.
+============================================ ==== ============== ============ =============
+Case                                         Code Mean (mV)      Mean - 3     Wrong bits
+                                                                 sigma (mV)   read back
+============================================ ==== ============== ============ =============
+ff, 105 C, 1.98 V (row window_snm_ff)        2    163.1          142.8        0
+sf, 105 C, 1.62 V (row window_snm_sf)        2    137.0          116.6        0
+============================================ ==== ============== ============ =============
+
+Both come from the clean-clone CI run of 26 December 2026 at commit 1d85e7c (mixed: extracted bit cell and sense stage, the rest from its
+schematics), with the butterfly and macro benches.
+
+The sf process at 75 C, where its edge is highest, keeps 120.0 mV at mean minus 3 sigma
+(build/runs/window_snm_sf75), more than at 105 C, where its cells keep less supply.
+
+A trim also holds when the supply moves by 5% from its value at the trim. The fast process
+trimmed cold at 1.98 V and held at 105 C and 1.881 V keeps 115.6 mV at mean minus 3 sigma
+(build/runs/window_snm_ff_lv5, 30 samples, mixed), and a trim at 1.62 V keeps its code when
+the supply rises. The full range is not covered: the fast process trimmed cold and held at
+105 C and 1.62 V leaves a nominal hold SNM of 99.4 mV with code 2 (build/runs/cross_ff_lv),
+under the 100 mV of the specification, and a higher code 2 would take fs_hot's leakage ratio
+under 3. This case stays listed in signoff/pending (crossing_trim_supply). The code that
+ff_hot trims itself at 1.98 V, code 3, keeps 124.5 mV at 1.62 V
+(build/runs/cross_ff_lv_code3). A part whose supply may fall by more than 5% after the trim
+therefore holds its data at code 15 until it has been read out, and is trimmed again at the
+lower supply.
 
 4.4 A cell lost in hold takes its row
 -------------------------------------
@@ -258,54 +277,56 @@ it. The macro's total hold current at the trimmed code is given in the next tabl
      - Generator (uA)
      - VDD in hold (uA)
    * - tt
-     - 3
-     - 1.195
-     - 0.306
+     - 2
+     - 3.730
+     - 0.955
      - 1.010
      - 1.027
    * - ss_cold
      - 2
-     - 0.00213
-     - 0.00055
+     - 0.0138
+     - 0.0035
      - 0.847
      - 0.847
    * - ff_hot
-     - 4
-     - 229.8
-     - 58.8
+     - 3
+     - 654.7
+     - 167.6
      - 1.205
      - 8.80
    * - sf_cold
      - 2
-     - 0.0134
-     - 0.0034
+     - 0.0866
+     - 0.0222
      - 0.820
      - 0.820
    * - fs_hot
      - 2
-     - 40.3
-     - 10.3
-     - 1.019
+     - 58.0
+     - 14.8
+     - 1.020
      - 3.35
 
-The array figures are hold_leakage's (the array, its tails and its bitline periphery on VDDA),
-the generator's is the holdbias bench's supply current at the trimmed code, and VDD in hold
-is what the array bench's VDD delivers to the generator and the sense and write-driver logic
-of the 16 columns; the decoder and the control are not in that bench. The generator draws
-almost the whole hold current of the macro at every corner but ff_hot, where the column
-logic on VDD adds 7.6 uA.
+The array figures are hold_leakage's (the array, its tails and its bitline periphery on VDDA)
+and the generator's is the holdbias bench's supply current, both from the clean-clone CI run of 26 December 2026 at commit 1d85e7c (mixed).
+VDD in hold is what the array bench's VDD delivers to the generator and the sense and
+write-driver logic of the 16 columns; the decoder and the control are not in that bench. The
+generator draws almost the whole hold current of the macro at every corner but ff_hot and
+fs_hot, where the column logic on VDD adds 7.6 uA and 2.3 uA. That periphery is not yet cut to
+the generator's current (signoff/pending, periphery_hold_current).
 
 6 Characteristics
 =================
 
 The next table gives every row of the specification at every corner from the clean-clone CI
-run of 26 December 2026 (`bash .ci/run`, configurations signoff/critail.toml and
+run of 26 December 2026 at commit 1d85e7c (`bash .ci/run`, configurations signoff/critail.toml and
 signoff/critail_column.toml). "Mixed" means transistors with the bit cell and the sense stage
 as extracted by Magic (capacitance only) and the other leaf cells from their schematics with
 estimated wire loads; "column" means the drawn and extracted column of the column
 configuration; "model" the hold model, "logic" and "flow" the trim controller's benches. The
 corners are those of the specification: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot
-(1.98 V, 105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 105 C).
+(1.98 V, 105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 105 C). The last two rows are the
+project's window rows (section 4.3): ff_hot as it is, and the sf process moved to 105 C.
 
 .. list-table::
    :header-rows: 1
@@ -328,9 +349,9 @@ corners are those of the specification: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C
      - 0
      - mixed, macro
    * - Trimmed code
-     - 3
      - 2
-     - 4
+     - 2
+     - 3
      - 2
      - 2
      - 
@@ -352,35 +373,35 @@ corners are those of the specification: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C
      - at most 5 (3 stretch)
      - mixed, column_read
    * - Hold leakage per bit, trimmed (pA)
-     - 1.195
-     - 0.00213
-     - 229.8
-     - 0.0134
-     - 40.3
+     - 3.730
+     - 0.0138
+     - 654.7
+     - 0.0866
+     - 58.0
      - 5000 at ff_hot
      - mixed, hold_leakage
    * - Hold leakage per bit, code 15 (pA)
      - 18.50
-     - 0.153
+     - 0.152
      - 9634
      - 0.776
      - 206.0
      - 
      - mixed, hold_leakage
    * - Leakage ratio
-     - 15.5
-     - 71.6
-     - 41.9
-     - 58.0
-     - 5.12
+     - 4.96
+     - 11.05
+     - 14.71
+     - 8.95
+     - 3.55
      - at least 3 (5 stretch)
      - mixed, hold_leakage
    * - Hold SNM, mean minus 3 sigma of 30 (mV)
-     - 181.1
-     - 209.1
-     - 132.4
-     - 130.7
-     - 185.3
+     - 217.4
+     - 254.7
+     - 191.5
+     - 176.6
+     - 208.1
      - at least 100
      - mixed, butterfly
    * - Supply power, reads and writes at 50 MHz (mW)
@@ -399,12 +420,12 @@ corners are those of the specification: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C
      - 1.020
      - at most 2
      - mixed, holdbias
-   * - Model against row 0 of the array, worst over retaining codes (%)
-     - 4.6
-     - 37.5 (open)
-     - 4.8
-     - 8.3 (open)
-     - 15.3
+   * - Model against row 0 of the array, worst over resolved codes (%)
+     - 0.068
+     - 0.354
+     - 0.014
+     - 2.17
+     - 0.033
      - at most 25
      - model, model
    * - Read-zero margin over the sense trip point (mV)
@@ -416,13 +437,29 @@ corners are those of the specification: tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C
      - at least 0
      - column, column_read
    * - Hold current change at gmin / 10 (%)
-     - 0.016
-     - 3.07
+     - 0.0042
+     - 1.47
      - 
      - 
      - 
      - at most 5
      - mixed, hold_leakage
+   * - Hold SNM with the window code at 105 C, mean minus 3 sigma (mV)
+     - 
+     - 
+     - 142.8
+     - 116.6 (105 C)
+     - 
+     - at least 100
+     - mixed, butterfly
+   * - Wrong bits with the window code at 105 C
+     - 
+     - 
+     - 0
+     - 0 (105 C)
+     - 
+     - 0
+     - mixed, macro
 
 The trim controller's figures do not depend on a process corner. The next table gives them.
 
@@ -436,9 +473,12 @@ worst slack, slow corner, 5% derate (ns)                0.438 at least 0 flow
 worst slack, fast corner, 5% derate (ns)                0.146 at least 0 flow
 ======================================================= ===== ========== ======
 
-model_agreement is open at ss_cold and sf_cold, where the model bench fails its check of the
-trimmed code (doc/notes/model-cold-corners.rst); its figures there are the worst over every
-code that the row retains. read_access and read_zero_margin are met on the extracted column,
+The leakage ratio misses its stretch of 5 at tt (4.96) and fs_hot (3.55): code 2 sits at
+26/200 of VDD so that one trim holds over the whole temperature range (section 4.3), which the
+critail architecture (section 6) allows against the stretch. At ss_cold the trimmed hold
+current is 13.8 fA a bit; the model bench's row gives 13.6 fA there, and its current moves by
+0.85% at gmin / 10 and 0.54% at reltol / 10 (doc/notes/model-cold-corners.rst), which is the
+uncertainty of that figure. read_access and read_zero_margin are met on the extracted column,
 with the periphery still from its schematics. Both stay in signoff/pending, with the supply
 crossing of section 4.3.
 

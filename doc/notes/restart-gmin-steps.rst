@@ -27,4 +27,6 @@ default is 10). On the checkerboard restart at sf_cold the operating point then 
 iterations and 75 s against 86 iterations and 111 s at the default, and 173 iterations at a
 factor of 1000. Gmin stepping adapts its factor when a step fails, so a corner where 100 is
 too coarse costs iterations, not a wrong state, and the restart still fails unless every held
-node sits within 1 mV of its settled value.
+node sits within 1 mV of its settled value. With ngspice's device bypass, which the writes
+use, the same operating point took 64 iterations, and the first 0.2 ns of transient after it
+160 iterations instead of 117, so the restarts run without bypass.

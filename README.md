@@ -49,71 +49,81 @@ The design departs from the plan where a design note gives the reason:
 | Hold is entered by letting VG settle for 100 s in a transient, not from a .nodeset operating point | nodesets on 512 nodes cost a second per Newton step and converged to the metastable state | doc/notes/hold-entry.rst |
 | The wake-up and reads restart from the settled hold state, with .ic on every Q, QB, A and VG | the wake-up in the same run as the 100 s hold stopped with 'timestep too small' | doc/notes/wake-up-restart.rst |
 | Hold leakage is the sum of the static currents of every MOS terminal on vdda at the end of the settling | the supply's branch current in the settling transient was wrong by picoamps at -40 C, and the operating point of the settled state did not converge there | doc/notes/cold-supply-current.rst |
+| Code 2, the lowest code that a trim keeps, sits at 26/200 of vdd, safe at every process's hot end; codes 0 and 1 lie above every edge at -40 C | a cold trim keeps code 2, and the die may then warm to 105 C; the leakage ratio at fs_hot gives up the stretch of 5 for it | doc/notes/trim-window.rst |
+| The hold model takes gmin's current off every junction of its block runs and sums its currents over the devices | at -40 C gmin's junction current was as large as a cell's own and held the model's VG down | doc/notes/model-cold-corners.rst |
 
 The other design failures met on the way are in doc/notes/ (hold SNM, a cell lost in hold
 taking its row), and each block has its note in doc/.
 
 ## 2 Results
 
-The table gives each row of the specification at each corner from the last clean-clone CI run
-of 26 December 2026 (`bash .ci/run`, which runs `signoff run -j 8` on signoff/critail.toml and
-signoff/critail_column.toml, on this machine). The bit cell and the sense stage are simulated
-as extracted by Magic (capacitance only); the row driver, decoder, write driver, controller
-and hold-bias generator come from their schematics with estimated wire loads. read_access on
-the drawn column comes from the column's own configuration. Rows that fail are listed in
-signoff/pending with their reasons. The trimmed codes are 3 at tt, 2 at ss_cold, 4 at ff_hot,
-2 at sf_cold and 2 at fs_hot: the trim controller's pick against the hold model of each corner
-(benches/trim_codes.csv, `make trim-codes` on the same netlists).
+The table gives each row of the specification at each corner from the clean-clone CI run of
+26 December 2026 at commit 1d85e7c (`bash .ci/run`, which runs `signoff run` on
+signoff/critail.toml and signoff/critail_column.toml, on this machine's 8 cores). The bit cell and the
+sense stage are simulated as extracted by Magic (capacitance only); the row driver, decoder,
+write driver, controller and hold-bias generator come from their schematics with estimated
+wire loads. read_access on the drawn column comes from the column's own configuration. Rows
+that fail are listed in signoff/pending with their reasons. The trimmed codes are 2 at tt,
+ss_cold, sf_cold and fs_hot and 3 at ff_hot: the trim controller's pick against the hold model
+of each corner (benches/trim_codes.csv, `make trim-codes` on the same netlists).
 
 | Row | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Status |
 |---|---|---|---|---|---|---|---|
 | readback (wrong bits, both patterns) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| hold_snm (mean minus 3 sigma of 30, mV) | 181.1 | 209.1 | 132.4 | 130.7 | 185.3 | at least 100 | met |
-| leakage_ratio | 15.5 | 71.6 | 41.9 | 58.0 | 5.12 | at least 3 (5 stretch) | met |
-| trimmed hold leakage (pA per bit) | 1.195 | 0.00213 | 229.8 | 0.0134 | 40.3 | 5000 at ff_hot | met at ff_hot |
-| ungated hold leakage (pA per bit) | 18.5 | 0.153 | 9634 | 0.776 | 206 | | |
+| hold_snm (mean minus 3 sigma of 30, mV) | 217.4 | 254.7 | 191.5 | 176.6 | 208.1 | at least 100 | met |
+| leakage_ratio | 4.96 | 11.05 | 14.71 | 8.95 | 3.55 | at least 3 (5 stretch) | met; stretch missed at tt and fs_hot |
+| trimmed hold leakage (pA per bit) | 3.730 | 0.0138 | 654.7 | 0.0866 | 58.0 | 5000 at ff_hot | met at ff_hot |
+| ungated hold leakage (pA per bit) | 18.50 | 0.152 | 9634 | 0.776 | 206.0 | | |
 | read_access, drawn column (ns) | 1.403 | 2.605 | 0.789 | 2.050 | 1.648 | at most 5 (3 stretch) | met |
 | read_access with the periphery (ns) | 1.414 | 2.616 | 0.793 | 2.058 | 1.658 | at most 5 (3 stretch) | met |
 | read_zero_margin (mV) | 699.0 | 824.8 | 487.9 | 860.3 | 443.9 | at least 0 | met |
 | bias_current (uA, worst code) | 1.010 | 0.847 | 1.205 | 0.820 | 1.020 | at most 2 | met |
 | supply_power (mW) | 0.266 | | | | | at most 0.3 | met |
-| hold_gmin (% change at gmin / 10) | 0.016 | 3.07 | | | | at most 5 | met |
-| model_agreement (%, worst retaining code) | 4.6 | 37.5 | 4.8 | 8.3 | 15.3 | at most 25 | met at tt, ff_hot, fs_hot; open at the cold corners |
+| hold_gmin (% change at gmin / 10) | 0.0042 | 1.47 | | | | at most 5 | met |
+| model_agreement (%, worst resolved code) | 0.068 | 0.354 | 0.014 | 2.17 | 0.033 | at most 25 | met |
+| window_snm (mean minus 3 sigma of 30, mV, code 2 at 105 C) | | | 142.8 | 116.6 | | at least 100 | met |
+| window_readback (wrong bits, code 2 at 105 C) | | | 0 | 0 | | 0 | met |
 | trim_bench, trim_reset (failures, unknown outputs) | 0, 0 | | | | | 0 | met |
 | trim_routed (violations), slack slow and fast (ns) | 0; 0.438, 0.146 | | | | | 0; at least 0 | met |
 
-The model bench fails its check of the trimmed code at ss_cold and sf_cold: the model puts
-both corners' retention edge below code 0, while row 0 of the array loses code 1 at sf_cold
-and is not resolved below code 2 at ss_cold, where the hold currents are a femtoamp or less a
-cell (doc/notes/model-cold-corners.rst). The trim's code 2 holds the data with margin at both.
-The taps were placed again in this release, because the hold model showed that the cold
-corners retain at every code and therefore keep code 2 (doc/notes/cold-edge.rst); tt's
-leakage ratio fell from 59.7 to 15.5 with it.
+A trim runs once, at whatever temperature the part has, so code 2, the lowest code that any
+trim keeps, was placed where it holds the data with its SNM at the hot end of every process
+(26/200 of vdd, doc/notes/trim-window.rst). The window rows hold it at 105 C for the fast
+process (ff_hot) and for the sf process (sf_cold moved to 105 C), each read back by the macro.
+The cost is gating: the leakage ratio falls to 4.96 at tt and 3.55 at fs_hot, under the
+stretch of 5 and over the limit of 3. A trim holds over 5% either side of its own supply, but
+not over the full 1.98 to 1.62 V range (crossing_trim_supply in signoff/pending).
+
+The hold model takes gmin's current off every junction of its block runs (doc/model.rst), so
+its edges at -40 C are physical: every process's edge there lies below code 0, and the row of
+the array confirms the model's lowest retaining code at every corner. At -40 C the row is
+compared only from 5 fA a bit up, where its current moves by under 2% with the simulator's
+tolerances; below that the spread reaches a quarter (doc/notes/model-cold-corners.rst).
 
 hold_leakage takes the hold current as the sum of the static currents of every MOS terminal
-on vdda at the end of 100 s of settling (doc/notes/cold-supply-current.rst). The macro bench
+on vdda at the end of the settling (doc/notes/cold-supply-current.rst). The macro bench
 restarts every wake-up from the settled hold state (doc/notes/wake-up-restart.rst). The drawn
 column, run alone in its own configuration, is DRC-clean, LVS-matched and meets read_access
-at every corner on its extraction; its planted contact slip is caught by LVS. Of the planted
-faults, the hold-bias string slip (bias_current) and the trim controller's off-by-one
-(trim_bench) are caught; the model wiring slip moves model_agreement to 99.9% at tt, but the
-sign-off cannot judge it while the row fails without it at the cold corners, so it is listed
-as pending. The crossings between the corners are in doc/crossings.rst, and the datasheet is
+at every corner on its extraction; its planted contact slip is caught by LVS. The three
+planted faults of the macro (the hold-bias string slip, the model wiring slip and the trim
+controller's off-by-one) are caught by bias_current, model_agreement and trim_bench. The
+crossings between the corners are in doc/crossings.rst, and the datasheet is
 doc/datasheet.rst.
 
 The project's own rows are cell_write_read (one cell of each polarity written and read at tt,
 0 errors), dummy_read (no cell flips with WWL high and both write bitlines at vdda, at every
-corner), read_zero_margin and hold_gmin.
+corner), read_zero_margin, hold_gmin and the four window rows.
 
 ## 3 Run times
 
-The last clean-clone CI run took 45 minutes on 8 cores, over the 30 minutes that the critail
-architecture aims at. The cold corners now hold at code 2, where the settling runs at -40 C
-are slow: the macro bench took 29 minutes at sf_cold, the butterfly 3 minutes a sample at
-ss_cold (88 CPU-minutes for its 30 samples) and hold_leakage 17 minutes at ss_cold; the new
-model bench took under 5 minutes a corner, the trim logic half a minute and its flow 10
-minutes.
-doc/runtimes.rst gives each bench at its slowest corner.
+The clean-clone CI run of 26 December 2026 at commit 1d85e7c took 38 minutes and 193
+CPU-minutes on 8 cores, over the 30 minutes and 150 CPU-minutes that the critail architecture
+aims at (ci_budget in signoff/pending). The hold benches were cut to fit their corner's own
+time constant: the butterfly's 30 samples at ss_cold from 88 to 6 CPU-minutes, hold_leakage
+at ss_cold from 17 to 1.3 minutes and the model bench there from 11 to 6. The macro bench is
+what is left: seven runs of 12 to 18 minutes, 109 CPU-minutes in all. CI now takes its job
+count from the machine's cores and memory (six on this machine).
+doc/runtimes.rst gives each bench's time.
 
 ## 4 Use
 
@@ -133,7 +143,9 @@ make test
 `make netlists` builds the leaf netlists from the schematics and `make layout` the drawn
 cells with Magic. `make trim-codes` fits the hold model at every corner and runs the trim
 controller against each, which writes benches/trim_codes.csv; the model bench checks that
-table in CI. Outside CI, `make window` remakes the trim window of doc/window.csv from the model, `make
+table in CI. It also fits the model of every corner's process at -40, 0, 25, 50,
+75 and 105 C and runs the controller against those, which writes the window codes of
+benches/window_codes.csv that the window rows apply. Outside CI, `make window` remakes the trim window of doc/window.csv from the model, `make
 curves` the hold curves of doc/curves, `make crossings`
 the crossing runs of doc/crossings.rst, and `make plots` the datasheet's plots from the last
 sign-off run (it needs matplotlib). The trim logic needs Icarus Verilog and cocotb, its flow
