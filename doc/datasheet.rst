@@ -235,12 +235,12 @@ sf, 105 C, 1.62 V (row window_snm_sf)        2    137.0          116.6        0
 Both come from the clean-clone CI run of 26 December 2026 at commit 1d85e7c (mixed: extracted bit cell and sense stage, the rest from its
 schematics), with the butterfly and macro benches.
 
-The sf process at 75 C, where its edge is highest, keeps 120.0 mV at mean minus 3 sigma
-(build/runs/window_snm_sf75), more than at 105 C, where its cells keep less supply.
+The sf process at 75 C, where its edge is highest, keeps 129.8 mV at mean minus 3 sigma
+(build/runs/window_snm_sf75_26), more than at 105 C, where its cells keep less supply.
 
 A trim also holds when the supply moves by 5% from its value at the trim. The fast process
-trimmed cold at 1.98 V and held at 105 C and 1.881 V keeps 115.6 mV at mean minus 3 sigma
-(build/runs/window_snm_ff_lv5, 30 samples, mixed), and a trim at 1.62 V keeps its code when
+trimmed cold at 1.98 V and held at 105 C and 1.881 V keeps 126.0 mV at mean minus 3 sigma
+(build/runs/window_snm_ff_lv5_26, 30 samples, mixed), and a trim at 1.62 V keeps its code when
 the supply rises. The full range is not covered: the fast process trimmed cold and held at
 105 C and 1.62 V leaves a nominal hold SNM of 99.4 mV with code 2 (build/runs/cross_ff_lv),
 under the 100 mV of the specification, and a higher code 2 would take fs_hot's leakage ratio
