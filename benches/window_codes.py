@@ -5,6 +5,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,20 +21,24 @@ TABLE = ROOT / "benches" / "window_codes.csv"
 FOLDER = ROOT / "build" / "window_codes"
 # trim temperatures, which also locate the highest edge
 TEMPS = (-40.0, 0.0, 25.0, 50.0, 75.0, 105.0)
+# ends of the supply range, where a trim can also run
+SUPPLIES = (1.62, 1.98)
 EDGE = re.compile(r"^edge_hs_mv = (\S+)\s*$", re.MULTILINE)
-COLUMNS = "kind,corner,temp_c,code,status,lowest_retaining,edge_hs_mv,cell_supply_v"
+COLUMNS = "kind,corner,temp_c,vdd_v,code,status,lowest_retaining,edge_hs_mv,cell_supply_v"
+FIT_WORKERS = 4
 
 HEADER = """\
 # Window code of each corner's process, written by `make trim-codes` (benches/window_codes.py,
-# which fits the hold model through benches/window_fit.toml at the corner's own supply, res
-# and cap, moved to temp_c). A trim row gives the code and status that the trim controller
-# (rtl/critail_trim.sv in Icarus) keeps against the model at temp_c, each code held for
-# HOLD_CYCLES against the model's failure time. The lowest of those codes is the window
-# code. A held row gives the window code held at temp_c, and a window row repeats it at the
-# hold temperature: where the window code leaves the least supply across the cells.
+# which fits the hold model through benches/window_fit.toml with the corner's res and cap,
+# moved to temp_c and vdd_v). A trim row gives the code and status that the trim controller
+# (rtl/critail_trim.sv in Icarus) keeps against the model at temp_c and vdd_v, each code held
+# for HOLD_CYCLES against the model's failure time; trims run at the corner's own supply and
+# at both ends of the supply range. The lowest of those codes is the window code. A held row
+# gives the window code held at temp_c and the corner's own supply, and a window row repeats
+# it at the hold temperature: where the window code leaves the least supply across the cells.
 # Their status says whether the model retains the code there. lowest_retaining, edge_hs_mv
 # (0: code 0 retains) and cell_supply_v (vdd minus the settled VG at the row's code) are the
-# model's at temp_c for a settled hold.
+# model's at temp_c and vdd_v for a settled hold.
 """
 
 
@@ -73,9 +78,15 @@ def retention(model, code):
 
 def row(kind, corner, temp, code, status, model, edge):
     lowest = model.lowest_retaining()
-    return ",".join([kind, corner, f"{temp:g}", str(code), status,
+    return ",".join([kind, corner, f"{temp:g}", f"{model.vdd:g}", str(code), status,
                      "" if lowest is None else str(lowest), f"{edge:.4g}",
                      cell_supply(model, code)])
+
+
+def own_supplies():
+    """Each locked corner's supply (V), from the limits."""
+    with open(corners.LIMITS, "rb") as handle:
+        return {corner["name"]: float(corner["vdd"]) for corner in tomllib.load(handle)["corner"]}
 
 
 def main():
@@ -84,34 +95,38 @@ def main():
     folder = parser.parse_args().out.resolve()
 
     names = corners.corner_names()
-    runs = trim_cases.fit_all(names, TEMPS, folder / "fits")
+    own = own_supplies()
+    supplies = {corner: sorted({own[corner], *SUPPLIES}) for corner in names}
+    jobs = [(corner, vdd) for corner in names for vdd in supplies[corner]]
+    runs = trim_cases.fit_all(jobs, TEMPS, folder / "fits", workers=FIT_WORKERS)
     models, edges = {}, {}
-    for (corner, temp), run in runs.items():
+    for (corner, temp, vdd), run in runs.items():
         model = corners.load(run / corners.FILE)
-        model.name = f"{corner} at {temp:g} C"
-        models[(corner, temp)] = model
-        edges[(corner, temp)] = edge_mv(run)
+        model.name = f"{corner} at {temp:g} C and {vdd:g} V"
+        models[(corner, temp, vdd)] = model
+        edges[(corner, temp, vdd)] = edge_mv(run)
 
     keys = list(models)
     kept = dict(zip(keys, trim_pick.picks([models[key] for key in keys], folder)))
 
     lines = [COLUMNS]
     for corner in names:
-        for temp in TEMPS:
-            code, status = kept[(corner, temp)]
-            lines.append(row("trim", corner, temp, code, status, models[(corner, temp)],
-                             edges[(corner, temp)]))
-    windows = {corner: min(kept[(corner, temp)][0] for temp in TEMPS) for corner in names}
+        for vdd in supplies[corner]:
+            for temp in TEMPS:
+                key = (corner, temp, vdd)
+                code, status = kept[key]
+                lines.append(row("trim", corner, temp, code, status, models[key], edges[key]))
+    windows = {corner: min(kept[key][0] for key in keys if key[0] == corner) for corner in names}
     for corner in names:
         for temp in TEMPS:
-            model = models[(corner, temp)]
-            lines.append(row("held", corner, temp, windows[corner], retention(model, windows[corner]),
-                             model, edges[(corner, temp)]))
+            key = (corner, temp, own[corner])
+            lines.append(row("held", corner, temp, windows[corner],
+                             retention(models[key], windows[corner]), models[key], edges[key]))
     for corner in names:
-        held = hold_temp({temp: models[(corner, temp)] for temp in TEMPS}, windows[corner])
-        model = models[(corner, held)]
-        lines.append(row("window", corner, held, windows[corner], retention(model, windows[corner]),
-                         model, edges[(corner, held)]))
+        held = hold_temp({temp: models[(corner, temp, own[corner])] for temp in TEMPS}, windows[corner])
+        key = (corner, held, own[corner])
+        lines.append(row("window", corner, held, windows[corner],
+                         retention(models[key], windows[corner]), models[key], edges[key]))
     TABLE.write_text(HEADER + "\n".join(lines) + "\n")
     print(TABLE.read_text())
     return 0

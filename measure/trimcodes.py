@@ -2,8 +2,9 @@
 # trimcodes.py    reads each corner's hold code
 # ============================================================================
 """benches/trim_codes.csv: corner, code, and how the code was found.
-benches/window_codes.csv: the trim window, whose window rows give the
-lowest code that a trim anywhere in -40 to 105 C keeps at each corner's
+benches/window_codes.csv: the trim window, whose trim rows give the code that
+a trim keeps at a temperature and supply, and whose window rows give the
+lowest code that a trim anywhere in the range keeps at each corner's
 process."""
 import csv
 import os
@@ -11,8 +12,10 @@ from pathlib import Path
 
 TABLE = Path(__file__).resolve().parent.parent / "benches" / "trim_codes.csv"
 WINDOW_TABLE = TABLE.with_name("window_codes.csv")
-WINDOW_COLUMNS = ["kind", "corner", "temp_c", "code", "status", "lowest_retaining",
+WINDOW_COLUMNS = ["kind", "corner", "temp_c", "vdd_v", "code", "status", "lowest_retaining",
                   "edge_hs_mv", "cell_supply_v"]
+# temperatures and supplies of a trim row match the run's within this
+MATCH = 1e-6
 WINDOW_KINDS = ("trim", "held", "window")
 
 
@@ -45,9 +48,9 @@ def read_table(path=TABLE):
     return codes
 
 
-def read_window(path=WINDOW_TABLE):
-    """Corner name to window code, from the window rows. Comment lines start with '#'."""
-    codes = {}
+def read_rows(path=WINDOW_TABLE):
+    """(kind, corner, temp_c, vdd_v, code) of every row. Comment lines start with '#'."""
+    found = []
     with open(path, newline="") as handle:
         rows = csv.reader(line for line in handle if not line.startswith("#"))
         header = next(rows, None)
@@ -61,38 +64,65 @@ def read_window(path=WINDOW_TABLE):
             kind, corner = row[0].strip(), row[1].strip()
             if kind not in WINDOW_KINDS:
                 raise ValueError(f"{path}: row kind {kind!r} is not one of {', '.join(WINDOW_KINDS)}")
-            code = checked_code(row[3].strip(), f"{path}, {kind} {corner}")
-            if kind != "window":
-                continue
-            if corner in codes:
-                raise ValueError(f"{path}: window of {corner} is listed twice")
-            codes[corner] = code
+            try:
+                temp, vdd = float(row[2]), float(row[3])
+            except ValueError:
+                raise ValueError(f"{path}: row {','.join(row)} has no temperature or supply") from None
+            code = checked_code(row[4].strip(), f"{path}, {kind} {corner}")
+            found.append((kind, corner, temp, vdd, code))
+    return found
+
+
+def read_window(path=WINDOW_TABLE):
+    """Corner name to window code, from the window rows."""
+    codes = {}
+    for kind, corner, _, _, code in read_rows(path):
+        if kind != "window":
+            continue
+        if corner in codes:
+            raise ValueError(f"{path}: window of {corner} is listed twice")
+        codes[corner] = code
     if not codes:
         raise ValueError(f"{path}: no window rows")
     return codes
 
 
-def window_selected(environ):
-    """True when `--at window=1` asks for the window code."""
-    text = environ.get("SIGNOFF_WINDOW")
+def read_trim(corner, temp, vdd, path=WINDOW_TABLE):
+    """The code that a trim of CORNER's process keeps at TEMP and VDD, from the trim rows."""
+    found = [code for kind, name, at_temp, at_vdd, code in read_rows(path)
+             if kind == "trim" and name == corner
+             and abs(at_temp - temp) < MATCH and abs(at_vdd - vdd) < MATCH]
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} trim rows of {corner} at {temp:g} C and {vdd:g} V")
+    return found[0]
+
+
+def selected(environ, name):
+    """True when `--at NAME=1` sets SIGNOFF_NAME to 1."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = environ.get(variable)
     if text is None:
         return False
     try:
         value = float(text)
     except ValueError:
-        raise ValueError(f"SIGNOFF_WINDOW {text!r} is neither 0 nor 1") from None
+        raise ValueError(f"{variable} {text!r} is neither 0 nor 1") from None
     if value not in (0.0, 1.0):
-        raise ValueError(f"SIGNOFF_WINDOW {text!r} is neither 0 nor 1")
+        raise ValueError(f"{variable} {text!r} is neither 0 nor 1")
     return value == 1.0
 
 
 def code_for(corner, path=TABLE, environ=os.environ, window_path=WINDOW_TABLE):
     """The corner's trimmed code, the code that `--at code=N` sets for a crossing,
-    or with `--at window=1` the window code of the corner's process."""
-    window = window_selected(environ)
+    with `--at window=1` the window code of the corner's process, or with
+    `--at trim=1` the code that a trim of the corner's process keeps at the
+    run's temperature and supply."""
+    chosen = [name for name in ("window", "trim") if selected(environ, name)]
     if "SIGNOFF_CODE" in environ:
-        if window:
-            raise ValueError("SIGNOFF_CODE and SIGNOFF_WINDOW both choose the code")
+        chosen.append("code")
+    if len(chosen) > 1:
+        raise ValueError(f"{' and '.join(chosen)} both choose the code")
+    if chosen == ["code"]:
         try:
             code = int(float(environ["SIGNOFF_CODE"]))
         except ValueError:
@@ -100,11 +130,17 @@ def code_for(corner, path=TABLE, environ=os.environ, window_path=WINDOW_TABLE):
         if not 0 <= code <= 15:
             raise ValueError(f"code {code} from SIGNOFF_CODE is out of range")
         return code
-    if window:
+    if chosen == ["window"]:
         codes = read_window(window_path)
         if corner not in codes:
             raise ValueError(f"{window_path}: no window code for corner {corner}")
         return codes[corner]
+    if chosen == ["trim"]:
+        try:
+            temp, vdd = float(environ["SIGNOFF_TEMP"]), float(environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise ValueError("a trim code needs the run's SIGNOFF_TEMP and SIGNOFF_VDD") from None
+        return read_trim(corner, temp, vdd, window_path)
     codes = read_table(path)
     if corner not in codes:
         raise ValueError(f"{path}: no trimmed code for corner {corner}")

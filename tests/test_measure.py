@@ -201,11 +201,12 @@ def test_code_override_for_a_crossing():
 
 WINDOW_TABLE = """\
 # window codes for a test
-kind,corner,temp_c,code,status,lowest_retaining,edge_hs_mv,cell_supply_v
-trim,ff_hot,-40,2,gated,0,0,1.2
-trim,ff_hot,105,5,gated,3,139,0.9
-window,ff_hot,105,2,retains,3,139,0.46
-window,sf_cold,75,2,retains,1,95.7,0.58
+kind,corner,temp_c,vdd_v,code,status,lowest_retaining,edge_hs_mv,cell_supply_v
+trim,ff_hot,-40,1.98,3,gated,1,67,1.2
+trim,ff_hot,105,1.98,5,gated,3,139,0.9
+trim,ff_hot,105,1.62,4,gated,2,133,0.8
+window,ff_hot,105,1.98,2,retains,3,139,0.46
+window,sf_cold,75,1.62,2,retains,1,95.7,0.58
 """
 
 
@@ -225,16 +226,43 @@ def test_window_selects_the_window_code_of_the_process(tmp_path):
     assert set(trimcodes.read_window()) == set(trimcodes.read_table())
 
 
+def test_trim_selects_the_code_kept_at_the_runs_temperature_and_supply(tmp_path):
+    path = window_table(tmp_path)
+    def trim(temp, vdd):
+        environ = {"SIGNOFF_TRIM": "1", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd}
+        return trimcodes.code_for("ff_hot", environ=environ, window_path=path)
+    assert trim("-40", "1.98") == 3
+    assert trim("105.0", "1.98") == 5
+    assert trim("105", "1.62") == 4
+    for temp, vdd in (("25", "1.98"), ("-40", "1.62"), ("105", "1.8")):
+        with pytest.raises(ValueError):
+            trim(temp, vdd)
+    with pytest.raises(ValueError):
+        trimcodes.code_for("ff_hot", environ={"SIGNOFF_TRIM": "1"}, window_path=path)
+    with pytest.raises(ValueError):
+        trimcodes.code_for("sf_cold", environ={"SIGNOFF_TRIM": "1", "SIGNOFF_TEMP": "75",
+                                               "SIGNOFF_VDD": "1.62"}, window_path=path)
+    for product in trimcodes.read_table():
+        for temp, vdd in ((25, 1.62), (25, 1.98), (105, 1.62), (105, 1.98)):
+            assert 0 <= trimcodes.read_trim(product, temp, vdd) <= 15
+
+
 def test_garbled_window_table_fails(tmp_path):
-    garbled = [WINDOW_TABLE.replace("window,sf_cold,75,2", "window,sf_cold,75,two"),
-               WINDOW_TABLE.replace("window,sf_cold,75,2,retains,1,95.7,0.58", "window,sf_cold,75,2"),
-               WINDOW_TABLE.replace("trim,ff_hot,-40", "trimmed,ff_hot,-40"),
+    garbled = [WINDOW_TABLE.replace("window,sf_cold,75,1.62,2", "window,sf_cold,75,1.62,two"),
+               WINDOW_TABLE.replace("window,sf_cold,75,1.62,2,retains,1,95.7,0.58",
+                                    "window,sf_cold,75,1.62,2"),
+               WINDOW_TABLE.replace("trim,ff_hot,-40,1.98", "trimmed,ff_hot,-40,1.98"),
+               WINDOW_TABLE.replace("trim,ff_hot,-40,1.98", "trim,ff_hot,-40,low"),
                WINDOW_TABLE.replace("window,sf_cold", "window,ff_hot"),
                WINDOW_TABLE.replace("kind,corner", "corner,kind"),
-               "kind,corner,temp_c,code,status,lowest_retaining,edge_hs_mv,cell_supply_v\n"]
+               WINDOW_TABLE.replace("temp_c,vdd_v,", "temp_c,"),
+               "kind,corner,temp_c,vdd_v,code,status,lowest_retaining,edge_hs_mv,cell_supply_v\n"]
     for text in garbled:
         with pytest.raises(ValueError):
             trimcodes.read_window(window_table(tmp_path, text))
+    twice = WINDOW_TABLE + "trim,ff_hot,105,1.62,6,gated,4,133,0.8\n"
+    with pytest.raises(ValueError):
+        trimcodes.read_trim("ff_hot", 105, 1.62, window_table(tmp_path, twice))
 
 
 def test_window_of_a_missing_corner_fails(tmp_path):
@@ -243,7 +271,11 @@ def test_window_of_a_missing_corner_fails(tmp_path):
         trimcodes.code_for("tt", environ={"SIGNOFF_WINDOW": "1"}, window_path=path)
     with pytest.raises(FileNotFoundError):
         trimcodes.code_for("ff_hot", environ={"SIGNOFF_WINDOW": "1"}, window_path=tmp_path / "none.csv")
-    for environ in ({"SIGNOFF_WINDOW": "2"}, {"SIGNOFF_WINDOW": "1", "SIGNOFF_CODE": "4"}):
+    for environ in ({"SIGNOFF_WINDOW": "2"}, {"SIGNOFF_WINDOW": "1", "SIGNOFF_CODE": "4"},
+                    {"SIGNOFF_TRIM": "1", "SIGNOFF_CODE": "4", "SIGNOFF_TEMP": "-40",
+                     "SIGNOFF_VDD": "1.98"},
+                    {"SIGNOFF_TRIM": "1", "SIGNOFF_WINDOW": "1", "SIGNOFF_TEMP": "-40",
+                     "SIGNOFF_VDD": "1.98"}):
         with pytest.raises(ValueError):
             trimcodes.code_for("ff_hot", environ=environ, window_path=path)
 

@@ -159,23 +159,31 @@ def fitted(out, bench=WINDOW_BENCH):
     return found[0].parent
 
 
-def fit_at(corner, temp, folder):
-    """Fit the hold model of CORNER's process at TEMP; the fit's run folder."""
-    out = Path(folder) / f"{corner}_{temp_tag(temp)}"
-    done = subprocess.run(["signoff", "sim", WINDOW_CONFIG, WINDOW_BENCH, "--corner", corner,
-                           "--at", f"temp={temp:g}", "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
+def fit_at(corner, temp, folder, vdd=None):
+    """Fit the hold model of CORNER's process at TEMP (and VDD); the fit's run folder."""
+    tag = temp_tag(temp) if vdd is None else f"{temp_tag(temp)}_v{vdd:g}"
+    out = Path(folder) / f"{corner}_{tag}"
+    command = ["signoff", "sim", WINDOW_CONFIG, WINDOW_BENCH, "--corner", corner,
+               "--at", f"temp={temp:g}", "--out", str(out)]
+    if vdd is not None:
+        command += ["--at", f"vdd={vdd:g}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
-        raise RuntimeError(f"the fit of {corner} at {temp:g} C failed: {' / '.join(tail)}")
+        where = f"{temp:g} C" if vdd is None else f"{temp:g} C and {vdd:g} V"
+        raise RuntimeError(f"the fit of {corner} at {where} failed: {' / '.join(tail)}")
     return fitted(out)
 
 
-def fit_all(corners, temps, folder):
-    """Run folder of every corner's fit at every temperature, keyed (corner, temp)."""
-    jobs = [(corner, temp) for corner in corners for temp in temps]
-    with ThreadPoolExecutor(FIT_WORKERS) as pool:
-        folders = list(pool.map(lambda job: fit_at(*job, folder), jobs))
+def fit_all(corners, temps, folder, workers=FIT_WORKERS):
+    """Run folder of every corner's fit at every temperature, keyed (corner, temp).
+
+    CORNERS may also name (corner, vdd) pairs; their keys are (corner, temp, vdd).
+    """
+    jobs = [(corner, temp) if isinstance(corner, str) else (corner[0], temp, corner[1])
+            for corner in corners for temp in temps]
+    with ThreadPoolExecutor(workers) as pool:
+        folders = list(pool.map(lambda job: fit_at(job[0], job[1], folder, *job[2:]), jobs))
     return dict(zip(jobs, folders))
 
 
