@@ -1,0 +1,81 @@
+Slow process ungated when warm
+==============================
+
+Failure
+-------
+
+The locked corners take the slow process at -40 C only, where its leakage ratio was 11. At
+25 C and 105 C, with 1.62 V and 1.98 V, hold_leakage at the code that a trim keeps there
+(code 2, 26/200 of vdd) gave 1.37 (25 C, 1.98 V), 1.92 (25 C, 1.62 V), 2.48 (105 C,
+1.62 V) and 1.90 (105 C, 1.98 V), under the 3 of the specification (schematic periphery,
+extracted bit cell, run build/runs/slow_warm_old with the tail of W 2 um and L 0.5 um).
+
+Cause
+-----
+
+The ungated leakage of a row is the off current of the cells' nfet_01v8_lvt pull-downs
+(M1, M2, L 0.15 um). Raising VG does not turn them further off, because the gate of an off
+pull-down is the low storage node, which sits at VG. VG cuts their current only through the
+body effect and DIBL, so the ratio needs VG at 0.2 V to 0.5 V, and VG rises only as far as
+the starved tail lets it.
+
+The tail was a single nfet_01v8 of W 2 um and L 0.5 um. At HS of 0.21 V its current over
+that of one pull-down ranged from 0.15 (sf) to 150 (fs at -40 C) over the five processes
+and -40 to 105 C, because the long, wide device hardly moves with the process while the
+short lvt pull-downs move by three decades. At the slow process the tail was therefore 6 to
+60 times stronger against its cells than at the fast process, and a tap of the same ratio
+of vdd kept VG at 0.05 V to 0.19 V there. Code 2 could not come down for the slow process,
+because the trim keeps it for every process whose code 0 retains, and the fast and sf
+processes need it at 105 C (doc/notes/trim-window.rst).
+
+Attempts
+--------
+
+1. Taps: code 0 at VSS and code 1 at 8/200, so that the trim tells the slow process,
+   which retains at HS 0, from the fast and sf processes, with code 2 at 18/200 for the
+   slow one. The array's hold curves of the slow process against a continuous HS put its
+   ratio at 18/200 at 3.9 or more at 60 C and 105 C (runs build/runs/curve_ss_105_1.62,
+   curve_ss_105_1.98 and curve_ss_60_1.98 of benches/curves.toml). But the trim controller,
+   against the model with the product's hold of 1.34 s a code, kept code 2 for the fast and
+   sf processes trimmed at -40 C too, because their loss at code 0 takes 3 to 6 s there
+   (run build/runs/window_codes_taps), and 18/200 leaves ff at 105 C about 0.4 V across its
+   cells (doc/curves/snm_ff_hot.csv). Not kept.
+2. Tail of four separate nfet_01v8 of W 0.42 um and L 0.15 um. A finger's current over a
+   pull-down's stays between 0.08 and 0.3 at every process and temperature. The slow
+   process then reached 4.8 to 55 with code 2, but at ss_cold the tail carried almost
+   nothing: VG in the butterfly row rose to 1.34 V within 40 s, leaving 0.28 V across the
+   cells, and hold_leakage's VG still moved 26 mV late in its 10 s of hold (runs
+   build/runs/bf_ss_cold and build/runs/hl_ss_cold). Not kept.
+3. One nfet_01v8 of W 1.5 um and L 0.15 um. Its current over a pull-down's stays within
+   0.28 to 2.0 over every process and temperature, and it grows towards the cold, so the
+   slow process at -40 C keeps 1.2 V across its cells. Kept.
+
+Fix
+---
+
+The tail is one nfet_01v8 of W 1.5 um and L 0.15 um, and the taps are unchanged. Every
+process's edge now lies below code 0 from -40 C to 105 C at both ends of the supply range,
+and every trim keeps code 2 (benches/window_codes.csv). The next table gives the leakage
+ratio at code 2 from hold_leakage (schematic periphery, extracted bit cell) before and after.
+
+============================ ============ ============= ==================================
+Case                         W 2, L 0.5   W 1.5, L 0.15 Run of the new tail
+============================ ============ ============= ==================================
+ss, 25 C, 1.62 V             1.92         6.91          build/runs/slow_warm_new
+ss, 25 C, 1.98 V             1.37         4.69          build/runs/slow_warm_new
+ss, 105 C, 1.62 V            2.48         3.57          build/runs/slow_warm_new
+ss, 105 C, 1.98 V            1.90         3.31          build/runs/slow_warm_new
+tt, 0 C, 1.98 V              not run      5.94          build/runs/hl15_tt_0_198
+tt                           4.96         7.77          build/runs/hl15_tt
+fs_hot                       3.55         4.46          build/runs/hl15_fs_hot
+============================ ============ ============= ==================================
+
+The old tail's ss figures are from build/runs/slow_warm_old, its tt and fs_hot figures from
+the clean-clone CI run at commit 1d85e7c.
+
+The new tail also leaves more supply across the cells where the old one left the least: the
+fast process held with code 2 at 105 C and 1.62 V keeps 121.7 mV at mean minus 3 sigma of
+30 samples (build/runs/cross_ff_lv_w15), where the old tail gave 99.4 mV nominal, and the sf
+process at 105 C keeps 0.98 V across its cells instead of 0.86 V. At ss_cold the trimmed
+current falls to 2.6 fA a bit, and dividing gmin by 10 moves it by 4.9% (build/runs/hl15_ss_cold),
+close to the 5% of the hold_gmin row.
