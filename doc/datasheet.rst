@@ -395,7 +395,7 @@ project's window rows (section 4.3): ff_hot as it is, and the sf process moved t
      - 208.1
      - at least 100
      - mixed, butterfly
-   * - Supply power, reads and writes at 50 MHz (mW)
+   * - Supply power, alternating writes and reads of changing data at 50 MHz (mW)
      - 0.266
      - 
      - 
@@ -451,6 +451,11 @@ project's window rows (section 4.3): ff_hot as it is, and the sf process moved t
      - 
      - 0
      - mixed, macro
+
+The supply power is for changing data (16-bit LFSR words, each written to a row and read back
+in the next cycle). It rises with the number of ones read, because each column that reads a 1
+discharges its RBL through M8, and reads that return all ones exceed the 0.3 mW of the
+specification.
 
 The trim controller's figures do not depend on a process corner. The next table gives them.
 

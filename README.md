@@ -79,7 +79,7 @@ of each corner (benches/trim_codes.csv, `make trim-codes` on the same netlists).
 | read_access with the periphery (ns) | 1.414 | 2.616 | 0.793 | 2.058 | 1.658 | at most 5 (3 stretch) | met |
 | read_zero_margin (mV) | 699.0 | 824.8 | 487.9 | 860.3 | 443.9 | at least 0 | met |
 | bias_current (uA, worst code) | 1.010 | 0.847 | 1.205 | 0.820 | 1.020 | at most 2 | met |
-| supply_power (mW) | 0.266 | | | | | at most 0.3 | met |
+| supply_power, changing data (mW) | 0.266 | | | | | at most 0.3 | met |
 | hold_gmin (% change at gmin / 10) | 0.0042 | 1.47 | | | | at most 5 | met |
 | model_agreement (%, worst resolved code) | 0.068 | 0.354 | 0.014 | 2.17 | 0.033 | at most 25 | met |
 | window_snm (mean minus 3 sigma of 30, mV, code 2 at 105 C) | | | 142.8 | 116.6 | | at least 100 | met |
