@@ -79,3 +79,11 @@ fast process held with code 2 at 105 C and 1.62 V keeps 121.7 mV at mean minus 3
 process at 105 C keeps 0.98 V across its cells instead of 0.86 V. At ss_cold the trimmed
 current falls to 2.6 fA a bit, and dividing gmin by 10 moves it by 4.9% (build/runs/hl15_ss_cold),
 close to the 5% of the hold_gmin row.
+
+The tail of L 0.15 um also pulls VG lower in access, and while RWL is high every cell of the
+read row that stores a 1 conducts from VDDA through M7 and M8 into VG. With RWL high for the
+whole low phase of the clock, the supply power at tt rose from 0.266 mW to 0.312 mW, over the
+0.3 mW of the specification (clean-clone CI run at commit ae5c055), and two butterfly samples
+at ss_cold settled in 3.8 s, over an eighth of the bench's 30 s of hold. REN became a pulse
+that ends about 3 ns after the falling clock edge (doc/periphery.rst), which gave 0.214 mW
+(build/runs/power_pulse), and the butterfly's hold at -40 C became 40 s.
