@@ -29,12 +29,12 @@ from measure import curves, readback, snm, spice, stimulus, trimcodes  # noqa: E
 import holdarray  # noqa: E402
 
 CELLS = 16
-# Timeline at -40 C, where VG takes up to 4 s to settle at code 2, run faster
+# Timeline at -40 C, where VG takes up to 2 s to settle at code 2, run faster
 # at a warmer corner by holdarray.time_scale. The noise ramps over 0.3 vdd in
 # RAMP_S, slow against VG's own time constant, and a step moves it by
 # vdd/400; at four times that, neighbours appeared to go first and the SNM
 # read 6 mV low at tt.
-SETTLE_S = 40.0
+SETTLE_S = 30.0
 RAMP_S = 180.0
 MAX_STEP_S = 1.5
 # Below 0 C the step is halved: at abstol 1e-18 the longer steps failed

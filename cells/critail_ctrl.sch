@@ -267,10 +267,10 @@ N 600 2830 600 2880 {lab=ren_n}
 N 600 2880 600 2930 {lab=ren_n}
 N 600 2990 600 3030 {lab=ren_mid1}
 N 600 3090 600 3130 {lab=ren_mid2}
-N 600 3190 600 3230 {lab=ren_mid3}
-N 600 2880 1320 2880 {lab=ren_n}
+N 600 3190 600 3240 {lab=VSS}
+N 600 2880 1940 2880 {lab=ren_n}
 N 2000 2700 2000 2770 {lab=VDD}
-N 2000 2990 2000 3340 {lab=VSS}
+N 2000 2990 2000 3240 {lab=VSS}
 N 2000 2830 2000 2880 {lab=REN}
 N 2000 2880 2000 2930 {lab=REN}
 N 1940 2800 1940 2880 {lab=ren_n}
@@ -281,9 +281,9 @@ N 2000 2880 2320 2880 {lab=REN}
 N -240 2700 120 2700 {lab=VDD}
 N 120 2700 360 2700 {lab=VDD}
 N 360 2700 600 2700 {lab=VDD}
-N 600 2700 1320 2700 {lab=VDD}
-N -240 3340 600 3340 {lab=VSS}
-N 600 3340 2000 3340 {lab=VSS}
+N 600 2700 2000 2700 {lab=VDD}
+N -240 3240 600 3240 {lab=VSS}
+N 600 3240 2000 3240 {lab=VSS}
 N 120 3460 120 3530 {lab=VDD}
 N 360 3460 360 3530 {lab=VDD}
 N 120 3590 120 3640 {lab=le_n}
@@ -369,7 +369,7 @@ C {lab_wire.sym} 600 3020 0 1 {name=l37 lab=ren_mid1}
 C {lab_wire.sym} 600 3120 0 1 {name=l38 lab=ren_mid2}
 C {lab_wire.sym} 900 2880 0 0 {name=l39 lab=ren_n}
 C {lab_pin.sym} -240 2700 0 0 {name=l40 lab=VDD}
-C {lab_pin.sym} -240 3340 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} -240 3240 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 80 3560 0 0 {name=l42 lab=clkb_late}
 C {lab_pin.sym} 320 3720 0 0 {name=l43 lab=clkb_late}
 C {lab_pin.sym} 320 3560 0 0 {name=l44 lab=RE}
@@ -483,104 +483,3 @@ T {twice the nfet
 for equal edges} 2100 3905 0 0 0.2 0.2 {}
 T {32 latch gates and
 80 um, about 40 fF} 2100 4065 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 580 3260 0 0 {name=MN_ren_d W=2 L=0.15 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 600 3290 600 3340 {lab=VSS}
-N 1320 2700 2000 2700 {lab=VDD}
-N 1320 2880 1940 2880 {lab=ren_n}
-N 1320 2700 1320 2770 {lab=VDD}
-N 1320 2830 1320 2880 {lab=ren_n}
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 2800 0 0 {name=MP_ren_d W=1.5 L=0.15 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 100 4380 0 0 {name=MP_ren_delay1 W=0.84 L=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 100 4520 0 0 {name=MN_ren_delay1 W=0.42 L=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 4300 120 4350 {lab=VDD}
-N 120 4550 120 4620 {lab=VSS}
-N 120 4410 120 4450 {lab=ren_delay1}
-N 120 4450 120 4490 {lab=ren_delay1}
-N 80 4380 80 4450 {lab=clkb}
-N 80 4450 80 4520 {lab=clkb}
-N 120 4450 380 4450 {lab=ren_delay1}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 4380 0 0 {name=MP_ren_delay2 W=0.84 L=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 4520 0 0 {name=MN_ren_delay2 W=0.42 L=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 420 4300 420 4350 {lab=VDD}
-N 420 4550 420 4620 {lab=VSS}
-N 420 4410 420 4450 {lab=ren_delay2}
-N 420 4450 420 4490 {lab=ren_delay2}
-N 380 4380 380 4450 {lab=ren_delay1}
-N 380 4450 380 4520 {lab=ren_delay1}
-N 420 4450 680 4450 {lab=ren_delay2}
-C {sky130_fd_pr/pfet3_01v8.sym} 700 4380 0 0 {name=MP_ren_delay3 W=0.84 L=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 4520 0 0 {name=MN_ren_delay3 W=0.42 L=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 720 4300 720 4350 {lab=VDD}
-N 720 4550 720 4620 {lab=VSS}
-N 720 4410 720 4450 {lab=ren_delay3}
-N 720 4450 720 4490 {lab=ren_delay3}
-N 680 4380 680 4450 {lab=ren_delay2}
-N 680 4450 680 4520 {lab=ren_delay2}
-N 720 4450 980 4450 {lab=ren_delay3}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 4380 0 0 {name=MP_ren_delay4 W=0.84 L=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 4520 0 0 {name=MN_ren_delay4 W=0.42 L=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1020 4300 1020 4350 {lab=VDD}
-N 1020 4550 1020 4620 {lab=VSS}
-N 1020 4410 1020 4450 {lab=ren_delay4}
-N 1020 4450 1020 4490 {lab=ren_delay4}
-N 980 4380 980 4450 {lab=ren_delay3}
-N 980 4450 980 4520 {lab=ren_delay3}
-N 1020 4450 1280 4450 {lab=ren_delay4}
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 4380 0 0 {name=MP_ren_delay5 W=0.84 L=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1300 4520 0 0 {name=MN_ren_delay5 W=0.42 L=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1320 4300 1320 4350 {lab=VDD}
-N 1320 4550 1320 4620 {lab=VSS}
-N 1320 4410 1320 4450 {lab=ren_delay5}
-N 1320 4450 1320 4490 {lab=ren_delay5}
-N 1280 4380 1280 4450 {lab=ren_delay4}
-N 1280 4450 1280 4520 {lab=ren_delay4}
-N 1320 4450 1580 4450 {lab=ren_delay5}
-C {sky130_fd_pr/pfet3_01v8.sym} 1600 4380 0 0 {name=MP_ren_delay6 W=0.84 L=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 4520 0 0 {name=MN_ren_delay6 W=0.42 L=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1620 4300 1620 4350 {lab=VDD}
-N 1620 4550 1620 4620 {lab=VSS}
-N 1620 4410 1620 4450 {lab=ren_delay6}
-N 1620 4450 1620 4490 {lab=ren_delay6}
-N 1580 4380 1580 4450 {lab=ren_delay5}
-N 1580 4450 1580 4520 {lab=ren_delay5}
-N 1620 4450 1880 4450 {lab=ren_delay6}
-C {sky130_fd_pr/pfet3_01v8.sym} 1900 4380 0 0 {name=MP_ren_delay7 W=0.84 L=1 nf=1 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1900 4520 0 0 {name=MN_ren_delay7 W=0.42 L=1 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1920 4300 1920 4350 {lab=VDD}
-N 1920 4550 1920 4620 {lab=VSS}
-N 1920 4410 1920 4450 {lab=ren_window}
-N 1920 4450 1920 4490 {lab=ren_window}
-N 1880 4380 1880 4450 {lab=ren_delay6}
-N 1880 4450 1880 4520 {lab=ren_delay6}
-N -240 4300 120 4300 {lab=VDD}
-N -240 4620 120 4620 {lab=VSS}
-N 120 4300 420 4300 {lab=VDD}
-N 120 4620 420 4620 {lab=VSS}
-N 420 4300 720 4300 {lab=VDD}
-N 420 4620 720 4620 {lab=VSS}
-N 720 4300 1020 4300 {lab=VDD}
-N 720 4620 1020 4620 {lab=VSS}
-N 1020 4300 1320 4300 {lab=VDD}
-N 1020 4620 1320 4620 {lab=VSS}
-N 1320 4300 1620 4300 {lab=VDD}
-N 1320 4620 1620 4620 {lab=VSS}
-N 1620 4300 1920 4300 {lab=VDD}
-N 1620 4620 1920 4620 {lab=VSS}
-C {lab_pin.sym} 560 3260 0 0 {name=l90 lab=ren_window}
-C {lab_pin.sym} 1280 2800 0 0 {name=l91 lab=ren_window}
-C {lab_wire.sym} 600 3220 0 1 {name=l92 lab=ren_mid3}
-C {lab_pin.sym} -240 4300 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} -240 4620 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 80 4450 0 0 {name=l95 lab=clkb}
-C {lab_pin.sym} 1920 4450 0 1 {name=l96 lab=ren_window}
-C {lab_wire.sym} 250 4450 0 0 {name=l97 lab=ren_delay1}
-C {lab_wire.sym} 550 4450 0 0 {name=l98 lab=ren_delay2}
-C {lab_wire.sym} 850 4450 0 0 {name=l99 lab=ren_delay3}
-C {lab_wire.sym} 1150 4450 0 0 {name=l100 lab=ren_delay4}
-C {lab_wire.sym} 1450 4450 0 0 {name=l101 lab=ren_delay5}
-C {lab_wire.sym} 1750 4450 0 0 {name=l102 lab=ren_delay6}
-T {REN ends when ren_window falls, seven
-inverters of L 1 um after CLK falls: about 3 ns
-at tt and 4 ns at ss_cold, over 1.5 ns past the
-sense output, so that RWL does not hold the
-read stacks on for the rest of the cycle} 100 4660 0 0 0.2 0.2 {}

@@ -96,12 +96,10 @@ Code Tap/200    HS (V) 1.62 HS (V) 1.80 HS (V) 1.98
 15   VDD        1.620       1.800       1.980
 ==== ========== =========== =========== ===========
 
-Code 2 is the lowest code that a trim keeps. It is placed so that a trim of any process at
-any temperature and supply, which keeps code 2, holds the data with its SNM over the whole
-range and still gates the slow process at 105 C. Codes 0 and 1 lie above every process's
-retention edge from -40 C to 105 C, so a trim keeps a higher code only where mismatch raises
-the edge of a die's weakest cell above code 0. Above code 2 the taps step by 5 units
-(doc/notes/trim-window.rst).
+Code 2 is the lowest code that a trim keeps. It is placed so that a cold trim of any process,
+which keeps code 2, still holds the data with its SNM when the die warms to 105 C. Codes 0 and
+1 lie above every process's retention edge at -40 C and find the hot edges of the fast
+process. Above code 2 the taps step by 5 units (doc/notes/trim-window.rst).
 
 4.2 Start-up trim
 -----------------
@@ -138,27 +136,29 @@ wakes, waits one cycle and reads every row back. It then does the same with the 
 pattern, so that both states of every cell are tried, and steps the code down. It stops at
 the first code that loses a bit, keeps the lowest code that retained plus two, capped at 15,
 and never goes below code 0 (code 0 retaining gives code 2). HOLD_CYCLES is 2^26 by default,
-1.34 s at 50 MHz. The hold at a code must outlast the time in which VG settles there and in
-which a failing code loses its data. By the hold model no code of the ladder fails for any
-process from -40 C to 105 C at 1.62 V and 1.98 V, and VG settles at code 2 within 0.92 s
-at every locked corner (ss_cold, `make trim-codes`, benches/window_codes.csv). A trim that
-goes down to code 0 holds 32 times, so a trim takes at most 43 s. A trim overwrites the
-array.
+1.34 s at 50 MHz. The hold at a code must outlast the time in which a failing code loses its
+data. By the hold model the only code that fails at a locked corner is code 0 at ff_hot, which
+loses it after 0.28 ms, and VG settles at the trimmed code within 0.28 s at every corner
+(ss_cold, model bench of the CI run named in section 6). At -40 C a failing code would take
+10 to 30 s, but by the hold model no code of the ladder fails there: every process's edge at -40 C lies below
+code 0, so a cold trim keeps code 2 because code 0 retains, and code 2 is safe at the hot end
+(section 4.3). A trim that goes down to code 0 holds 32 times, so a trim takes at most 43 s.
+
+A trim overwrites the array. Data that must survive a hold whose supply may fall by more
+than 5% below the supply at the trim (section 4.3) is therefore held at code 15 until it has
+been read out; then the trim is repeated at the new supply and the data written back.
 
 4.3 Trim window
 ---------------
 
-The trim runs once, at whatever temperature and supply the part has, and the part then lives
-over -40 to 105 C and 1.62 to 1.98 V. The retention edge moves with temperature: by the hold
-model the fast process retains with HS at VSS at -40 C, and its edge rises to 53 mV of HS at
-75 C, still below code 0 (129 mV at 1.98 V). The hold model and the trim controller
-together give the code that a trim keeps at each temperature, at the corner's own supply and
-at 1.62 V and 1.98 V, each code held for the controller's own 1.34 s against the model's time
-to lose the data (`make trim-codes`, benches/window_codes.csv, model). The lowest of a
-process's codes is its window code, the code that a trim anywhere in the range can leave it
-with. The next table lists the codes at the corner's own supply, which are those at 1.62 V
-and 1.98 V as well, with the temperature at which the window code leaves the cells the least
-supply.
+The trim runs once, at whatever temperature the part has, and the part then lives over -40 to
+105 C. The retention edge moves with temperature: by the hold model the fast process's edge
+lies at 67 mV of HS at -40 C and at 139 mV at 105 C. The hold model and the trim controller
+together give the code that a trim keeps at each temperature, each code held for the
+controller's own 1.34 s against the model's time to lose the data (`make trim-codes`,
+benches/window_codes.csv, model). The lowest of a process's codes is its window code, the
+code that a trim anywhere in the range can leave it with. The next table lists them, with the
+temperature at which the window code leaves the cells the least supply.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ supply.
      - 2
      - 2
      - 2
-     - 105 C (1.301 V)
+     - 105 C (1.319 V)
    * - ss_cold
      - 2
      - 2
@@ -190,16 +190,16 @@ supply.
      - 2
      - 2
      - 2
-     - -40 C (1.215 V)
+     - -40 C (1.361 V)
    * - ff_hot
      - 2
      - 2
      - 2
      - 2
+     - 3
+     - 3
      - 2
-     - 2
-     - 2
-     - 105 C (1.225 V)
+     - 105 C (0.995 V)
    * - sf_cold
      - 2
      - 2
@@ -208,7 +208,7 @@ supply.
      - 2
      - 2
      - 2
-     - 105 C (0.984 V)
+     - 105 C (0.859 V)
    * - fs_hot
      - 2
      - 2
@@ -217,11 +217,11 @@ supply.
      - 2
      - 2
      - 2
-     - 75 C (1.215 V)
+     - 105 C (1.325 V)
 
-Every process keeps code 2 wherever it is trimmed. The fast and the sf process, whose cells
-keep the least supply at 105 C, hold code 2 there in rows of the project's own configuration,
-each with 30 mismatch samples, and the macro reads back there.
+Every process keeps code 2 wherever it is trimmed, but for the fast process trimmed at 75 C or
+above, which keeps code 3. Code 2 is therefore held at each process's hot end by rows of the
+project's own configuration, each with 30 mismatch samples, and the macro reads back there.
 The next table gives their figures.
 
 ============================================ ==== ============== ============ =============
@@ -235,11 +235,20 @@ sf, 105 C, 1.62 V (row window_snm_sf)        2    137.0          116.6        0
 Both come from the clean-clone CI run of 26 December 2026 at commit 1d85e7c (mixed: extracted bit cell and sense stage, the rest from its
 schematics), with the butterfly and macro benches.
 
-A trim also holds over the whole supply range. The case that leaves the cells the least supply
-anywhere, the fast process trimmed at 1.98 V and held at 105 C and 1.62 V (0.82 V across the
-cells by the hold model), keeps 121.7 mV at mean minus 3 sigma with code 2 (run
-build/runs/cross_ff_lv_w15 of ``signoff sim signoff/critail.toml butterfly --corner ff_hot
---samples 30 --at code=2 --at vdd=1.62``, mixed).
+The sf process at 75 C, where its edge is highest, keeps 129.8 mV at mean minus 3 sigma
+(build/runs/window_snm_sf75_26), more than at 105 C, where its cells keep less supply.
+
+A trim also holds when the supply moves by 5% from its value at the trim. The fast process
+trimmed cold at 1.98 V and held at 105 C and 1.881 V keeps 126.0 mV at mean minus 3 sigma
+(build/runs/window_snm_ff_lv5_26, 30 samples, mixed), and a trim at 1.62 V keeps its code when
+the supply rises. The full range is not covered: the fast process trimmed cold and held at
+105 C and 1.62 V leaves a nominal hold SNM of 99.4 mV with code 2 (build/runs/cross_ff_lv),
+under the 100 mV of the specification, and a higher code 2 would take fs_hot's leakage ratio
+under 3. This case stays listed in signoff/pending (crossing_trim_supply). The code that
+ff_hot trims itself at 1.98 V, code 3, keeps 124.5 mV at 1.62 V
+(build/runs/cross_ff_lv_code3). A part whose supply may fall by more than 5% after the trim
+therefore holds its data at code 15 until it has been read out, and is trimmed again at the
+lower supply.
 
 4.4 A cell lost in hold takes its row
 -------------------------------------
@@ -535,8 +544,8 @@ the next table.
      - At fs_hot the n+ junctions, which the tail does not gate, leaked as much as regular-vt channels and capped the leakage ratio near 1 (doc/notes/junction-floor.rst).
    * - M3 and M4 pfet_01v8 of L 0.5 um, not hvt
      - hvt pull-ups barely conduct at the 0.5 to 1 V left across the cells in hold (doc/notes/pull-ups.rst).
-   * - One tail of W 1.5 um and L 0.15 um for the 16 cells of a row
-     - The tail has the length of the cells' pull-downs, so that its subthreshold current, which sets VG in hold, follows theirs over process and temperature (doc/notes/slow-warm-ratio.rst); the 16 read stacks of a row still pull VG only a few hundred mV in access.
+   * - One tail of W 2 um and L 0.5 um for the 16 cells of a row
+     - The tail is sized from hold, where its subthreshold current sets VG; the 16 read stacks of a row still pull VG only a few hundred mV in access.
    * - HS from a trimmed tap of a res_high_po string, not a fixed voltage
      - One fixed HS cannot serve SKY130's process and temperature range, over which the retention edge moves by a large part of the supply.
 

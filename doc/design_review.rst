@@ -119,7 +119,7 @@ marked as not covered stays on the pending list until its part is built.
      - Sixteen read stacks on one tail leave no window between VG in access and the code-0
        bound of the tail.
      - moderate
-     - The tail is sized from hold (nfet_01v8, W 1.5 um, L 0.15 um), with VG in access
+     - The tail is sized from hold (nfet_01v8, W 2 um, L 0.5 um), with VG in access
        budgeted at 0.6 V at ss_cold.
      - column_read prints vg_access_v with all 16 columns discharging.
    * - 13
@@ -359,6 +359,6 @@ cold trim held hot. Its findings continue the numbering at 27.
      - The slow process kept code 2 and stayed nearly ungated when warm: leakage ratio 1.37
        to 2.48 at 25 and 105 C.
      - serious
-     - A tail of W 1.5 um and L 0.15 um, which follows the cells
+     - Not fixed yet; a tail of W 1.5 um, L 0.15 um met it but fails at ss_cold
        (doc/notes/slow-warm-ratio.rst).
-     - leakage_ratio_slow_warm.
+     - leakage_ratio_slow_warm, pending.

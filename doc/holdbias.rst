@@ -98,17 +98,17 @@ at a tap of 150 kOhm or more.
 ------------------------------
 
 The trim keeps the lowest retaining code plus two, so code 2 is the lowest
-code that any trim keeps. A trim runs once, at whatever temperature and supply
-the part has, and the part then lives over the whole range. Code 2, at 26/200
-of VDD, is therefore a hold point for every process at every temperature: it
-leaves the fast and the sf process their hold SNM at 105 C and still gates the
-slow process there. Because the row tail has the cells' length (critail datasheet, section 8),
-the retention edge of every process lies below 0.03 of VDD from -40 C to
-105 C by the hold model (benches/window_codes.csv), under code 0 (13/200) and
-code 1 (19/200), so every trim keeps code 2 unless mismatch moves a die's edge
-above code 0. Above code 2 the ladder steps by 5 units, so that two codes
-above any edge within the ladder leave a die its hold SNM. The reasons for
-this ladder are given in doc/notes/trim-window.rst and doc/notes/slow-warm-ratio.rst.
+code that any trim keeps. A trim runs once, at whatever temperature the part
+has, and at -40 C no code of the ladder fails, so a cold trim of every process
+keeps code 2 and the part may then warm to 105 C. Code 2, at 26/200 of VDD,
+is therefore placed for the hot end of every process: it leaves the fast
+and the sf process their hold SNM at 105 C. Codes 0 (13/200) and 1 (19/200)
+lie above every process's cold edge and find the hot edges of the fast
+process, which lie at 0.07 of VDD (1.98 V) to 0.08 of VDD (1.62 V), so that
+ff_hot retains from code 1 and keeps code 3. Above code 2 the ladder steps
+by 5 units, so that two codes above any edge within the ladder leave a hot
+fast die its hold SNM. The reasons for this ladder, and the leakage ratio
+that it costs at tt and fs_hot, are given in doc/notes/trim-window.rst.
 
 The source impedance of tap k is u(200-u)/200 units for u = TAP_UNITS[k],
 up to 49.0 units (about 430 kOhm at tt) at tap 14 (86 units). The next table gives HS as
@@ -190,7 +190,7 @@ The testbench holds sixteen generators in hold, one for each code, with
 the code pins and HOLD tied through 10 kOhm. Each generator has its own
 supply source, and supply_ua is the largest of the sixteen average supply
 currents between 10 ns and 60 ns. Every HS is loaded by the sixteen row
-tails of the array (critail_tail, nfet_01v8 W 1.5 um L 0.15 um, with VG at VSS)
+tails of the array (critail_tail, nfet_01v8 W 2 um L 0.5 um, with VG at VSS)
 and the array's 6.19 fF of HS wire. A seventeenth generator at code 0 has HOLD driven through 1 kOhm with
 a 150 ps falling edge at 20 ns, and hs_return_ns is the time from HOLD at
 50% to HS at 98% of VDD.

@@ -28,15 +28,6 @@ The enables take the inverted clock two stages later than the precharge path
 row driver adds two more stages before RWL rises. WEN and WDEN share one NAND3
 and have separate 9 um drivers. HOLDB has its own inverter on the HOLD pin.
 
-REN is a pulse. ren_window is CLK after seven inverters of L = 1 um (five
-took 2.1 ns at tt and 3.0 ns at ss_cold in a run of the chain alone, so seven
-take about 3 ns and 4 ns), so RWL falls well after the sense output at every
-corner and the read stacks are off for the rest of the cycle. While RWL is
-high, every cell of the row that stores a 1 conducts from VDDA through M7 and
-M8 into VG, so the pulse keeps the supply power down: the power bench at tt
-gave 0.214 mW with it (run build/runs/power_pulse) and 0.312 mW with RWL high
-for the whole low phase of the clock (clean-clone CI run at commit ae5c055).
-
 The outputs follow the logic below, where clk_delayed is CLK after the delay
 chain.
 
@@ -46,7 +37,7 @@ Output    Function
 PCHB      NOT ((CLK AND clk_delayed) OR HOLD)
 WEN       NOT CLK AND WE AND NOT HOLD
 WDEN      NOT CLK AND WE AND NOT HOLD, own driver
-REN       NOT CLK AND RE AND NOT HOLD AND ren_window
+REN       NOT CLK AND RE AND NOT HOLD
 LE        NOT CLK AND RE
 LEB       NOT LE
 HOLDB     NOT HOLD

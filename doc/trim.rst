@@ -120,58 +120,61 @@ The flow took 10 minutes in the CI run and 9 minutes alone, most of it in detail
 5 Trim window
 =============
 
-A trim runs once, at whatever temperature and supply the part has, and the part then holds
-over -40 to 105 C and 1.62 to 1.98 V. The window code of a process is the lowest code that a
-trim anywhere in that range keeps, and it must hold the data everywhere else.
-benches/window_codes.py (the second step of `make trim-codes`) fits the hold model of each
-corner's process, with the corner's res and cap, at -40, 0, 25, 50, 75 and 105 C, at the
-corner's own supply and at 1.62 V and 1.98 V, through benches/window_fit.toml, four fits at a
-time. It runs the trim controller in Icarus against every fit, each code held for
-HOLD_CYCLES of the RTL against the model's failure time, and writes
-benches/window_codes.csv. The hold temperature of a process is where its window code leaves
-the cells the least supply at the corner's own supply.
+A trim runs once, at whatever temperature the part has, and the part then holds over -40 to
+105 C. The window code of a process is the lowest code that a trim anywhere in that range
+keeps, and it must hold the data at every other temperature. benches/window_codes.py (the
+second step of `make trim-codes`) fits the hold model of each corner's process, at the
+corner's own supply, res and cap, at -40, 0, 25, 50, 75 and 105 C through
+benches/window_fit.toml, two fits at a time. It runs the trim controller in Icarus against
+every fit, each code held for HOLD_CYCLES of the RTL against the model's failure time, and
+writes benches/window_codes.csv. The hold temperature of a process is 105 C, or the
+temperature of its highest edge in HS where that lies below 105 C and its edge above the
+edge at 105 C.
 
 A sign-off row applies the window code of its corner's process with `at = {window = 1}`,
 which the sign-off command passes to the bench as SIGNOFF_WINDOW. measure/trimcodes.py then
 reads the window row of benches/window_codes.csv in place of benches/trim_codes.csv, for the
-butterfly, macro and hold_leakage benches alike. `at = {trim = 1}` (SIGNOFF_TRIM) takes
-instead the code of the trim row at the run's own temperature and supply, the code that a
-trim there keeps. `--at code=N` still sets a code directly, and a run that sets two of them
-is refused.
+butterfly, macro and hold_leakage benches alike. `--at code=N` still sets a code directly,
+and a run that sets both is refused.
 
-The window codes are given in the next table. Every figure comes from the model, in the fits
-of `make trim-codes` (build/window_codes).
+The window codes are given in the next table. Every figure comes from the model, in the run
+`python3 benches/window_codes.py --out build/runs/window_codes` (1 minute 53 seconds).
 
 ========= ======== ======== ====== =========== =========== ============ ========
 Process   Kept at  Kept at  Window Hold        Edge there  Cell supply  Model
 of        -40 C    105 C    code   temperature (mV of HS)  there (V)    verdict
 ========= ======== ======== ====== =========== =========== ============ ========
-tt        2        2        2      105 C       0           1.301        retains
-ss_cold   2        2        2      -40 C       0           1.215        retains
-ff_hot    2        2        2      105 C       49.1        1.225        retains
-sf_cold   2        2        2      105 C       0           0.984        retains
-fs_hot    2        2        2      75 C        0           1.215        retains
+tt        2        2        2      25 C        30.7        1.548        retains
+ss_cold   2        2        2      105 C       0           1.429        retains
+ff_hot    2        3        2      75 C        139.8       1.133        retains
+sf_cold   2        2        2      75 C        95.7        0.956        retains
+fs_hot    2        2        2      105 C       0           1.325        retains
 ========= ======== ======== ====== =========== =========== ============ ========
 
-Every trim of every process keeps code 2, at every temperature and at 1.62 V and 1.98 V,
-because every edge lies below code 0 (at most 61.0 mV of HS, ff at 75 C and 1.62 V, against
-105 mV for code 0 at 1.62 V). An edge of 0 means that code 0 retains with HS at 0 V. The
-least supply that code 2 leaves across the cells anywhere is 0.823 V, for ff at 105 C and
-1.62 V.
+Trims at 0, 25 and 50 C keep code 2 for every process, and at 75 C ff_hot's process keeps
+code 3. Every cold trim keeps code 2, the lowest code that a trim keeps, because every
+process's edge at -40 C lies below code 0 (at most 67.2 mV of HS, for ff). The model retains
+code 2 at every process and every fitted temperature. An edge of 0 means that code 0 retains
+with HS at 0 V. The cell supply (vdd minus VG) at the window code is lowest at 105 C for the
+ff and sf processes, 0.995 V and 0.859 V, although their highest edge lies at 75 C. ff_hot's
+edge at 75 C is 1 mV above its edge at 105 C, which is within the 1 mV step of HS of the
+model's edge sweep.
 
 The window code was applied to transistor runs of the butterfly (nominal, no mismatch
-samples), given in the next table, whose result is the nominal hold SNM. The bit cell and the
-sense stage are extracted, the other cells are schematics.
+samples) and the macro, given in the next table, whose result is the butterfly's nominal
+hold SNM or the macro's wrong bits. The bit cell and the sense stage are extracted, the other
+cells are schematics.
 
-=================================== ==== =========== =========== =============================
-Run                                 Code Cell supply Result      Folder
-=================================== ==== =========== =========== =============================
-butterfly, ff_hot (105 C), window=1 2    1.225 V     220.4 mV    build/runs/bf15_wff
-butterfly, sf_cold at 105 C,        2    0.984 V     174.0 mV    build/runs/bf15_wsf
-window=1
-=================================== ==== =========== =========== =============================
+======================================= ==== =========== =========== =============================
+Run                                     Code Cell supply Result      Folder
+======================================= ==== =========== =========== =============================
+butterfly, ff_hot (105 C), window=1     2    0.995 V     168.9 mV    build/runs/window_try
+butterfly, sf_cold at 75 C, window=1    2    0.956 V     155.1 mV    build/runs/window_try_sf_t75
+butterfly, sf_cold at 105 C, window=1   2    0.859 V     141.9 mV    build/runs/window_try_sf_t105
+macro, ff_hot (105 C), window=1         2                0 bits      build/runs/window_try_macro
+======================================= ==== =========== =========== =============================
 
-Each run is `signoff sim signoff/critail.toml butterfly --corner CORNER --samples 0 --at
-window=1`, with `--at temp=105` for sf_cold and `--out` the folder. Their cell supply agrees
-within 1 mV with the model's at the same code and temperature. The window rows of the
-sign-off give the same cases with 30 mismatch samples and read the macro back there.
+Each run is `signoff sim signoff/critail.toml BENCH --corner CORNER --at window=1` with
+`--samples 0` for the butterfly, `--at temp=T` where a temperature is given and `--out` the
+folder. The cell supply of the three butterfly runs agrees within 1 mV with the model's at
+the same code and temperature.

@@ -72,25 +72,14 @@ def array():
     return lines
 
 
-# The tail has the cells' own length, so that its subthreshold current moves
-# with process and temperature as that of their nfet_01v8_lvt pull-downs does:
-# at HS of 0.21 V its current over a pull-down's stays within 0.28 to 2.0 over
-# every process and -40 to 105 C, where a W 2 L 0.5 device ranged from 0.15 to
-# 150 and left the slow process ungated when warm (doc/notes/slow-warm-ratio.rst).
-TAIL_W = 1.5
-TAIL_L = 0.15
-
-
 def tail():
-    junction = TAIL_W * 0.29
     lines = banner("critail_tail.sp", "the tail of one row")
     lines += [".subckt critail_tail VG HS VSS",
-              "* L 0.15 tracks the cells' pull-downs; W 1.5 gates the slow process at 105 C,",
-              "* keeps 1.2 V across its cells at -40 C and sinks 16 read stacks in access",
-              f"xmg VG HS VSS VSS sky130_fd_pr__nfet_01v8 l={TAIL_L:g} w={TAIL_W:g} nf=1 "
-              f"ad={junction:.4g} as={junction:.4g} pd={2 * (TAIL_W + 0.29):.4g} "
-              f"ps={2 * (TAIL_W + 0.29):.4g} nrd={0.29 / TAIL_W:.4g} nrs={0.29 / TAIL_W:.4g} "
-              "sa=0 sb=0 sd=0",
+              "* Sized from hold: at W 2 L 0.5 the lowest retaining code falls inside the",
+              "* ladder at the cold corners, and the row's 16 read stacks still pull VG",
+              "* only a few hundred mV in access.",
+              "xmg VG HS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 "
+              "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0",
               ".ends critail_tail", ""]
     return lines
 

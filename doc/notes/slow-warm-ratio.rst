@@ -46,17 +46,20 @@ Attempts
    nothing: VG in the butterfly row rose to 1.34 V within 40 s, leaving 0.28 V across the
    cells, and hold_leakage's VG still moved 26 mV late in its 10 s of hold (runs
    build/runs/bf_ss_cold and build/runs/hl_ss_cold). Not kept.
-3. One nfet_01v8 of W 1.5 um and L 0.15 um. Its current over a pull-down's stays within
-   0.28 to 2.0 over every process and temperature, and it grows towards the cold, so the
-   slow process at -40 C keeps 1.2 V across its cells. Kept.
+3. One nfet_01v8 of W 1.5 um and L 0.15 um, with the taps unchanged. Its current over a
+   pull-down's stays within 0.28 to 2.0 over every process and temperature, and it grows
+   towards the cold. By the hold model every process's edge then lies below code 0 from
+   -40 C to 105 C at both supply ends, so every trim keeps code 2. The tail also pulls VG
+   lower in access, and while RWL is high every cell of the read row that stores a 1
+   conducts from VDDA through M7 and M8 into VG, so REN became a pulse that ends about 3 ns
+   after the falling clock edge (seven inverters of L 1 um). Not kept yet, for the reasons
+   below.
 
-Fix
----
+Status
+------
 
-The tail is one nfet_01v8 of W 1.5 um and L 0.15 um, and the taps are unchanged. Every
-process's edge now lies below code 0 from -40 C to 105 C at both ends of the supply range,
-and every trim keeps code 2 (benches/window_codes.csv). The next table gives the leakage
-ratio at code 2 from hold_leakage (schematic periphery, extracted bit cell) before and after.
+The third attempt met the four slow-warm cases and kept every other row in single runs
+(schematic periphery, extracted bit cell), as the next table gives.
 
 ============================ ============ ============= ==================================
 Case                         W 2, L 0.5   W 1.5, L 0.15 Run of the new tail
@@ -71,19 +74,24 @@ fs_hot                       3.55         4.46          build/runs/hl15_fs_hot
 ============================ ============ ============= ==================================
 
 The old tail's ss figures are from build/runs/slow_warm_old, its tt and fs_hot figures from
-the clean-clone CI run at commit 1d85e7c.
+the clean-clone CI run at commit 1d85e7c. With the third attempt the fast process held with
+code 2 at 105 C and 1.62 V kept 121.7 mV at mean minus 3 sigma of 30 samples
+(build/runs/cross_ff_lv_w15), the supply power with the RWL pulse was 0.214 mW
+(build/runs/power_pulse, against 0.312 mW without the pulse), read_access at ss_cold 2.07 ns,
+model_agreement 2.08% at ss_cold, and hold_gmin at ss_cold 4.94%, close to its 5%.
 
-The new tail also leaves more supply across the cells where the old one left the least: the
-fast process held with code 2 at 105 C and 1.62 V keeps 121.7 mV at mean minus 3 sigma of
-30 samples (build/runs/cross_ff_lv_w15), where the old tail gave 99.4 mV nominal, and the sf
-process at 105 C keeps 0.98 V across its cells instead of 0.86 V. At ss_cold the trimmed
-current falls to 2.6 fA a bit, and dividing gmin by 10 moves it by 4.9% (build/runs/hl15_ss_cold),
-close to the 5% of the hold_gmin row.
+Its clean-clone CI run (commit 0b55878, kept on the branch tail-l015) did not pass, for
+three reasons:
 
-The tail of L 0.15 um also pulls VG lower in access, and while RWL is high every cell of the
-read row that stores a 1 conducts from VDDA through M7 and M8 into VG. With RWL high for the
-whole low phase of the clock, the supply power at tt rose from 0.266 mW to 0.312 mW, over the
-0.3 mW of the specification (clean-clone CI run at commit ae5c055), and two butterfly samples
-at ss_cold settled in 3.8 s, over an eighth of the bench's 30 s of hold. REN became a pulse
-that ends about 3 ns after the falling clock edge (doc/periphery.rst), which gave 0.214 mW
-(build/runs/power_pulse), and the butterfly's hold at -40 C became 40 s.
+- At ss_cold the tail at code 2 carries so little that a mismatch sample can leave VG
+  settling for 27 s (butterfly sample 23), over an eighth of the bench's 40 s of hold, so
+  hold_snm gave no figure there.
+- The macro bench took about 30 minutes a run, against 12 to 18 before, and the whole run
+  about 87 minutes.
+- Under that load the trim controller's flow ran over its 900 s.
+
+The tail of the product is therefore still W 2 um and L 0.5 um, and the slow-warm row stays in
+signoff/pending. What remains is a tail that keeps the slow process at -40 C away from the
+junction-balanced VG with mismatch, for example a slightly wider device or a code 2 a unit
+higher for the new tail, checked with the butterfly's 30 samples at ss_cold, and a macro bench
+that fits the budget with it.

@@ -109,9 +109,3 @@ The last two rows are ``signoff sim signoff/critail.toml butterfly`` with ``--at
 ``--at temp=75`` or ``--at vdd=1.881``. The fast process trimmed cold and held at 105 C and
 1.62 V, the full supply crossing, leaves 99.4 mV nominal with code 2 (build/runs/cross_ff_lv)
 and stays listed in signoff/pending (crossing_trim_supply).
-
-The row tail has since been changed to one nfet_01v8 of W 1.5 um and L 0.15 um, which follows
-the cells' process and temperature (doc/notes/slow-warm-ratio.rst). With it every process's
-edge lies below code 0 from -40 C to 105 C, every trim keeps code 2, and the figures above,
-made with the W 2 um L 0.5 um tail, no longer hold; the present ones are in the critail
-datasheet, section 4.3.
