@@ -87,7 +87,7 @@ three reasons:
   settling for 27 s (butterfly sample 23), over an eighth of the bench's 40 s of hold, so
   hold_snm gave no figure there.
 - The macro bench took about 30 minutes a run, against 12 to 18 before, and the whole run
-  about 87 minutes.
+  over 80 minutes (its sign-off part 76 minutes).
 - Under that load the trim controller's flow ran over its 900 s.
 
 The tail of the product is therefore still W 2 um and L 0.5 um, and the slow-warm row stays in
