@@ -494,8 +494,7 @@ run build/runs/slow_warm_old; row leakage_ratio_slow_warm in signoff/pending). T
 still carries most of the row's leakage. Three attempts are recorded in
 doc/notes/slow-warm-ratio.rst; the best, a tail of W 1.5 um and L 0.15 um with a pulsed read
 wordline, reached 3.31 at worst in single runs but is not in this release, because a
-mismatch sample at ss_cold then settled too slowly for the hold SNM bench and the sign-off
-run took over 80 minutes.
+mismatch sample at ss_cold then settled too slowly for the hold SNM bench.
 
 7 Plots
 =======

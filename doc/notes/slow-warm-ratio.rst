@@ -81,17 +81,17 @@ code 2 at 105 C and 1.62 V kept 121.7 mV at mean minus 3 sigma of 30 samples
 model_agreement 2.08% at ss_cold, and hold_gmin at ss_cold 4.94%, close to its 5%.
 
 Its clean-clone CI run (commit 0b55878, kept on the branch tail-l015) did not pass, for
-three reasons:
+two reasons:
 
 - At ss_cold the tail at code 2 carries so little that a mismatch sample can leave VG
   settling for 27 s (butterfly sample 23), over an eighth of the bench's 40 s of hold, so
   hold_snm gave no figure there.
-- The macro bench took about 30 minutes a run, against 12 to 18 before, and the whole run
-  over 80 minutes (its sign-off part 76 minutes).
-- Under that load the trim controller's flow ran over its 900 s.
+- The trim controller's flow ran over its 900 s in that loaded run. The macro bench took
+  about 30 minutes a run there and the sign-off part 76 minutes, but a clean-clone run of
+  the W 2 um L 0.5 um tail on the same day (commit 28b9292) took about 30 minutes a macro
+  run as well, so the run time does not come from the tail.
 
 The tail of the product is therefore still W 2 um and L 0.5 um, and the slow-warm row stays in
 signoff/pending. What remains is a tail that keeps the slow process at -40 C away from the
 junction-balanced VG with mismatch, for example a slightly wider device or a code 2 a unit
-higher for the new tail, checked with the butterfly's 30 samples at ss_cold, and a macro bench
-that fits the budget with it.
+higher for the new tail, checked with the butterfly's 30 samples at ss_cold.

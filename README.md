@@ -99,7 +99,7 @@ trim of it keeps: 1.37 to 2.48 at 1.62 and 1.98 V (leakage_ratio_slow_warm in si
 run build/runs/slow_warm_old). The best of three recorded attempts, a tail of W 1.5 um and
 L 0.15 um with a pulsed read wordline, reached 3.31 at worst in single runs but is not in this
 release: at ss_cold a mismatch sample then settled too slowly for the hold SNM bench, and the
-sign-off run took over 80 minutes (doc/notes/slow-warm-ratio.rst).
+trim controller's flow ran over its time limit in that run (doc/notes/slow-warm-ratio.rst).
 
 The hold model takes gmin's current off every junction of its block runs (doc/model.rst), so
 its edges at -40 C are physical: every process's edge there lies below code 0, and the row of
