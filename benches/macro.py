@@ -105,10 +105,28 @@ def vg_node(row):
     return f"xdut.xarr.vg{row}"
 
 
-def ic_lines(state):
-    """.ic lines that hold every node of STATE (label to volts) during the operating point."""
+# A restart's held nodes are clamped through this conductance (S) until
+# CLAMP_END_NS. At the settled state the clamps carry next to nothing, so the
+# operating point puts each node within microvolts of its value.
+CLAMP_S = 1e-3
+CLAMP_END_NS = 2.0
+
+
+def clamp_lines(state):
+    """Clamps that hold every node of STATE (label to volts) during the operating point.
+
+    Each is a current 1 mS times the node's distance from its value, switched
+    off over the second nanosecond. `.ic` held the same nodes, but ngspice
+    clears a `.ic` node's matrix row by looking up every node of the circuit,
+    which made each Newton iteration of the operating point about a hundred
+    times slower.
+    """
     names = dict(held_nodes())
-    return [f".ic v({names[label]})={volts:.10g}" for label, volts in state.items()]
+    lines = [f"vclamp clamp 0 pwl(0 1 {CLAMP_END_NS - 1:g}n 1 {CLAMP_END_NS:g}n 0)"]
+    for index, (label, volts) in enumerate(state.items()):
+        node = names[label]
+        lines.append(f"bclamp{index} {node} 0 i={CLAMP_S:g}*v(clamp)*(v({node})-{volts:.10g})")
+    return lines
 
 
 def state_measures(prefix, at_ns, nodes=("q", "qb")):
@@ -127,7 +145,7 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
     """A transient of the whole macro over SCHEDULE.
 
     It starts from the words STORED holds, seeded, or from the node voltages
-    of STATE, held by .ic while the operating point is solved. Reads are
+    of STATE, clamped while the operating point is solved. Reads are
     measured as r{index}_b{bit} and the state at the end as
     s{row}_{column}_{node}. A run with HOLD settles hold, so it takes the
     tiny gmin and abstol that hold currents need, and long steps. BYPASS
@@ -141,26 +159,22 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
         # gear, because trapezoidal steps of a second ring in the supply current
         lines.append(f".option num_threads=1 klu method=gear gmin={gmin:g} abstol=1e-18")
     elif state is not None:
-        # With 784 nodes held by .ic every Newton iteration of the operating
-        # point costs about a second. At KLU's default pivot tolerance it took
-        # 200 iterations; at pivrel 0.1 gmin stepping solves either pattern in
-        # about a minute, where direct Newton failed on one of them first
-        # (doc/notes/wake-up-restart.rst). Gmin steps of a factor 100 took a
-        # third fewer iterations than ngspice's 10, and 1000 twice as many.
+        # The operating point under the clamps: at KLU's default pivot
+        # tolerance it took 220 Newton iterations, at pivrel 0.1 with gmin
+        # steps of a factor 100 (noopiter) 95, in 4 s at tt.
         lines.append(".option num_threads=1 klu pivrel=0.1 noopiter gminfactor=100")
     else:
         lines.append(".option num_threads=1 klu")
     # Bypass reuses a device's last evaluation while its terminals stay within
     # the tolerances. Most of the array sits still in a write, which took
     # three quarters of the time on the same time points. A restart is run
-    # without it, because bypass moved its hold drift from 0.45 to 0.71 mV
-    # and slowed the operating point under .ic.
+    # without it, because bypass moved its hold drift from 0.45 to 0.71 mV.
     if bypass:
         lines[-1] += " bypass=1"
     lines += stimulus.dut_lines()
     lines += schedule.sources(vdd, RAMP_NS if power_up else None)
     if state is not None:
-        lines += ic_lines(state)
+        lines += clamp_lines(state)
     else:
         lines += seed_lines(stored, power_up)
     if power_up:
@@ -373,8 +387,8 @@ def restart_run(corner, code, name, pattern, state):
     """From the settled STATE: 1 us more in hold with the clock stopped, wake, read every row.
 
     The run starts in hold at the corner's ordinary tolerances, with every
-    held node fixed at its settled value by .ic while the rest of the macro
-    is solved. Returns read errors, the end state, the restart error and the
+    held node clamped to its settled value while the rest of the macro is
+    solved. Returns read errors, the end state, the restart error and the
     hold drift (V).
     """
     schedule = Schedule(hold=1, code=code)

@@ -32,8 +32,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 RULES = PDK_ROOT / "sky130A" / "libs.tech" / "openlane"
 STAGE = Path("sky130hd") / "critail_trim" / "base"
-FLOW_TIMEOUT_S = 900
-CORNER_TIMEOUT_S = 600
+# No time-out of its own: the sign-off's time for this bench stops a flow
+# that hangs, and the flow's own length depends on the machine's load.
 
 # name, Liberty, extraction rules
 CORNERS = [
@@ -52,9 +52,9 @@ class FlowError(RuntimeError):
     """A flow step or a report that failed."""
 
 
-def run(command, folder, log, timeout, env=None):
+def run(command, folder, log, env=None):
     """Run COMMAND in FOLDER with its output in LOG; the log's text."""
-    return run_logged(command, folder, log, timeout, env, FlowError)
+    return run_logged(command, folder, log, None, env, FlowError)
 
 
 def required(path):
@@ -77,7 +77,7 @@ def route(work):
     env["PDK_ROOT"] = str(PDK_ROOT)
     run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
          f"WORK_HOME={work}", f"FLOW_HOME={FLOW_HOME}"],
-        work, work / "flow.log", FLOW_TIMEOUT_S, env)
+        work, work / "flow.log", env)
     return required(work / "results" / STAGE / "6_final.odb")
 
 
@@ -100,7 +100,7 @@ def corner(work, odb, name, liberty, rules):
                TRIM_RULES=str(required(rules)), TRIM_SDC_FILE=str(required(SDC)),
                TRIM_SPEF=str(work / f"{name}.spef"))
     text = run(["openroad", "-no_init", "-threads", "2", "-exit", str(required(CORNER_SCRIPT))],
-               work, work / f"{name}.log", CORNER_TIMEOUT_S, env)
+               work, work / f"{name}.log", env)
     found = {}
     for key, value in FIGURE.findall(text):
         if key in found:

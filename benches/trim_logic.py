@@ -16,7 +16,6 @@ RTL = ROOT / "rtl" / "critail_trim.sv"
 RESET_TB = BENCH / "reset_tb.sv"
 TOP = "critail_trim"
 RESET_TOP = "critail_trim_reset_tb"
-TIMEOUT_S = 600
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCH))
 
@@ -49,8 +48,11 @@ def fresh_folder(name, base=None):
 
 
 def run(command, folder, log_name, env=None):
-    """Run COMMAND in FOLDER with its output in LOG_NAME; the log's text."""
-    return run_logged(command, folder, folder / log_name, TIMEOUT_S, env, BenchError)
+    """Run COMMAND in FOLDER with its output in LOG_NAME; the log's text.
+
+    The sign-off's time for this bench stops a simulation that hangs.
+    """
+    return run_logged(command, folder, folder / log_name, None, env, BenchError)
 
 
 def compile_rtl(folder, top, sources, parameters=()):

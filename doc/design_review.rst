@@ -199,8 +199,8 @@ patterns that its own benches did not use. Its findings continue the numbering a
      - The trapezoidal wake-up after 100 s of hold at gmin 1e-17 stopped with 'timestep too
        small' at sf_cold, and at tt and ff_hot on other data patterns.
      - serious
-     - The wake-up restarts from the settled hold state at ordinary tolerances, with .ic on
-       every cell's Q, QB and A and every VG, and fails unless the operating point keeps
+     - The wake-up restarts from the settled hold state at ordinary tolerances, with every
+       cell's Q, QB and A and every VG clamped, and fails unless the operating point keeps
        each held node within 1 mV (doc/notes/wake-up-restart.rst).
      - macro at every corner (readback, with restart_error_mv and hold_drift_mv printed),
        and at tt on a second data pattern outside CI (benches/macro_pattern.toml).

@@ -50,9 +50,14 @@ def test_settled_state_covers_every_held_node():
     state = macro.settled_state(settle_values())
     assert len(state) == macro.ROWS * 16 * 3 + macro.ROWS
     assert state["vg3"] == 1.1 and state["0_1_qb"] == 1.8 and state["0_1_a"] == 1.1
-    lines = macro.ic_lines(state)
-    assert ".ic v(xdut.xarr.xcol1.xbit0.qb)=1.8" in lines
-    assert ".ic v(xdut.xarr.vg3)=1.1" in lines
+    lines = macro.clamp_lines(state)
+    assert lines[0] == "vclamp clamp 0 pwl(0 1 1n 1 2n 0)"
+    assert len(lines) == len(state) + 1
+    assert any(line.endswith(" xdut.xarr.xcol1.xbit0.qb 0 "
+                             "i=0.001*v(clamp)*(v(xdut.xarr.xcol1.xbit0.qb)-1.8)") for line in lines)
+    assert any(line.endswith(" xdut.xarr.vg3 0 i=0.001*v(clamp)*(v(xdut.xarr.vg3)-1.1)")
+               for line in lines)
+    assert len({line.split()[0] for line in lines}) == len(lines)
 
 
 def test_settled_state_refuses_a_missing_node():

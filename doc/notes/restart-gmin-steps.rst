@@ -5,9 +5,9 @@ Failure
 -------
 
 The macro bench's restart solves the operating point of the whole macro with every cell's Q,
-QB and A and every VG held by `.ic`. Each Newton iteration of that operating point costs about
+QB and A and every VG held by `.ic`. Each Newton iteration of that operating point cost about
 1.1 s on this machine, because ngspice clears the row of every held node by looking up every
-node of the circuit. To cut the number of iterations, the restart was tried with direct Newton
+node of the circuit (the restart now clamps those nodes instead, doc/notes/wake-up-restart.rst). To cut the number of iterations, the restart was tried with direct Newton
 first (ngspice's default) instead of gmin stepping alone (`noopiter`). At tt it converged in
 36 iterations on the checkerboard and 39 on its inverse, against about 80 with gmin stepping.
 At sf_cold direct Newton failed on both patterns after its 100 iterations, and the gmin

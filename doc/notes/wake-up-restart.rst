@@ -15,9 +15,9 @@ Fix
 
 The bench now settles hold in a Gear run (gmin 1e-17, abstol 1e-18) and takes every cell's Q,
 QB and A and every row's VG at its end. A second run starts from that state at ngspice's
-ordinary tolerances: `.ic` (without `uic`) holds those 784 nodes while the operating point of
-the rest of the macro is solved, then releases them for 1 us more of hold, the wake-up and a
-read of every row. The run fails unless each held node at the operating point is within 1 mV
+ordinary tolerances: clamps hold those 784 nodes while the operating point of the rest of the
+macro is solved (see the cost below), then release them for 1 us more of hold, the wake-up and
+a read of every row. The run fails unless each held node at the operating point is within 1 mV
 of its settled value (restart_error_mv), and it prints how far any held node moved during the
 1 us of hold (hold_drift_mv). At tt on the checkerboard the restart read every row right with
 a restart error of 0 and a hold drift of 1.4 mV (build/signoff/macro_tt).
@@ -36,19 +36,26 @@ of 1.44 mV and a VG drift of 0.23 mV, in 11.2 minutes with its two chains side b
 Cost of the restart's operating point
 -------------------------------------
 
-The first restarts took 8 minutes each at tt, half of it in the operating point. ngspice's
+The restart first held its 784 nodes by `.ic` while the operating point was solved. ngspice's
 load of a `.ic` node clears that node's row by looking up every node of the circuit in the
-matrix, so with 784 held nodes and 22679 equations each Newton iteration cost about 1.25 s
-against 0.02 s without `.ic`. With KLU at its default pivot tolerance the operating point
-needed about 200 iterations (itl1 1000; at the default itl1 of 100 it went on to gmin
-stepping and took as long). Kundert's sparse solver converged in 36 iterations but costs
-4 s a load. KLU with `.option pivrel=0.1` converged in 36 iterations and 25 s on the
-checkerboard's restart, to the same state (restart error 0). On the inverse pattern's restart
-direct Newton still failed at pivrel 0.1 and gmin stepping followed; with `noopiter` gmin
-stepping alone solved it in about 80 s, again with a restart error of 0. The restarts use
-pivrel 0.1 and noopiter, so each operating point costs about a minute and a half. These runs
-were made on the decks of the restarts of one macro run at tt (build/signoff/macro_tt), on
-the schematic periphery with the extracted bit cell and sense stage.
+matrix, so with 22679 equations each Newton iteration cost about 2 s against 0.04 s without
+`.ic`: on the checkerboard restart of a macro run at tt, the operating point took 87
+iterations and 193 s (gmin stepping with KLU at pivrel 0.1, noopiter, gminfactor 100), and the
+whole restart 491 s.
+
+The restart therefore clamps the held nodes instead: each by a behavioural current of
+1 mS times its distance from its settled value, switched off over the second nanosecond. At
+the settled state the clamps carry next to nothing, so the operating point still puts every
+held node on its value; the restart fails unless each is within 1 mV (restart_error_mv). On
+the same deck the clamped operating point took 95 iterations and 4 s. The deck's options
+stay: at KLU's default pivot tolerance the clamped operating point took 220 iterations. These
+runs are the restart deck of the macro run at tt in build/signoff/critail.sim.macro, run by
+hand with the sign-off's start-up file and the transient cut to 2 ns (build/runs/restart_clamp;
+schematic periphery, extracted bit cell and sense stage). A whole macro run at tt with the
+clamps (`signoff sim benches/macro_pattern.toml macro --corner tt --out
+build/signoff/macro_clamp`, on the checkerboard) read every row right, with a restart error of
+0 and a hold drift of 0.377 mV against 0.382 mV with `.ic`, and each restart took about 4
+minutes against 8.8.
 
 The 1 us of hold in the restart has nothing moving, so the restart's maximum step is 20 ns
 instead of 1 ns; the clock's breakpoints and the truncation error set the steps at the

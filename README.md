@@ -47,7 +47,7 @@ The design departs from the plan where a design note gives the reason:
 | M1, M2 and M8 are nfet_01v8_lvt of W 3 um in two fingers, M9 an nfet_01v8_lvt of W 0.42 um | at fs_hot the n+ junctions, which the tail does not gate, leaked as much as nfet_01v8 channels, capping the leakage ratio at 1.1 | doc/notes/junction-floor.rst |
 | M3 and M4 are pfet_01v8 of W 0.42 um and L 0.5 um, not pfet_01v8_hvt | hvt pull-ups barely conduct at the 0.5 to 1 V left across the cells in hold, which closed the butterfly | doc/notes/pull-ups.rst |
 | Hold is entered by letting VG settle for 100 s in a transient, not from a .nodeset operating point | nodesets on 512 nodes cost a second per Newton step and converged to the metastable state | doc/notes/hold-entry.rst |
-| The wake-up and reads restart from the settled hold state, with .ic on every Q, QB, A and VG | the wake-up in the same run as the 100 s hold stopped with 'timestep too small' | doc/notes/wake-up-restart.rst |
+| The wake-up and reads restart from the settled hold state, with every Q, QB, A and VG clamped while its operating point is solved | the wake-up in the same run as the 100 s hold stopped with 'timestep too small' | doc/notes/wake-up-restart.rst |
 | Hold leakage is the sum of the static currents of every MOS terminal on vdda at the end of the settling | the supply's branch current in the settling transient was wrong by picoamps at -40 C, and the operating point of the settled state did not converge there | doc/notes/cold-supply-current.rst |
 | Code 2, the lowest code that a trim keeps, sits at 26/200 of vdd, safe at every process's hot end; codes 0 and 1 lie above every edge at -40 C | a cold trim keeps code 2, and the die may then warm to 105 C; the leakage ratio at fs_hot gives up the stretch of 5 for it | doc/notes/trim-window.rst |
 | The hold model takes gmin's current off every junction of its block runs and sums its currents over the devices | at -40 C gmin's junction current was as large as a cell's own and held the model's VG down | doc/notes/model-cold-corners.rst |
