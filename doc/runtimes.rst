@@ -41,6 +41,18 @@ of 12 to 18 minutes each in the loaded run, against 12 to 14 CPU-minutes each al
 2.1). The sign-off started the two window rows' macro runs only after the five corners' runs
 had ended, so they set the wall-clock time of the spec part, 31 minutes.
 
+The clean-clone CI run of 27 December 2026 at commit 62ba70e (six jobs, the restarts' held
+nodes clamped instead of fixed by `.ic`) took 63 minutes and 310 CPU-minutes, with the four
+slow-warm hold_leakage runs added: the spec part 49 minutes, the faults 13 (the model bench
+again, 10 minutes at ss_cold). Its benches' minutes, summed as above: macro 134.3 (seven runs
+of 18 to 21 minutes, each restart about 4.3), butterfly 58.9, model 23.4 (13.8 at ss_cold),
+trim_flow 17.8, hold_leakage 10.1, column_read 5.9, power 3.8, trim_logic 2.0, holdbias 2.0
+and cell 0.5. On the same day, before the clamps, the restarts of a macro run took about 8.5
+minutes each and a clean-clone run of commit 28b9292 had its corner macro runs at up to 30
+minutes; this machine's speed varies from day to day, so the minutes of different days
+compare only roughly. The window rows' macro runs started 28 minutes in, after the runs of
+the locked rows, and ended the spec part.
+
 Memory bounds the jobs as well. Every ngspice run of the whole macro or of the array holds
 about 2.6 GB, and at most six may run at once. The macro bench, hold_leakage, column_read and
 power each hold one such run at a time, and the macro bench runs its two chains one after the
@@ -196,6 +208,9 @@ The levers below change how the transients are run, not what they measure.
   a quarter. The restarts run without bypass, because it moved their hold drift from 0.45 to
   0.71 mV at sf_cold. The restart's operating point lowers gmin by a factor 100 a step
   (doc/notes/restart-gmin-steps.rst).
+- The restart clamps its 784 settled nodes with behavioural currents instead of `.ic`, whose
+  load in ngspice looks up every node of the circuit for each held node: the operating point
+  of a restart at tt took 4 s instead of 193 s (doc/notes/wake-up-restart.rst).
 - The macro bench runs its two chains one after the other everywhere.
 
 Three levers were tried and dropped. Stimulus sources written as B-source PWLs, which set no

@@ -86,12 +86,14 @@ two reasons:
 - At ss_cold the tail at code 2 carries so little that a mismatch sample can leave VG
   settling for 27 s (butterfly sample 23), over an eighth of the bench's 40 s of hold, so
   hold_snm gave no figure there.
-- The trim controller's flow ran over its 900 s in that loaded run. The macro bench took
+- The trim controller's flow ran over its own limit of 900 s in that loaded run (the flow
+  now runs under the sign-off's time for its bench alone). The macro bench took
   about 30 minutes a run there and the sign-off part 76 minutes, but a clean-clone run of
   the W 2 um L 0.5 um tail on the same day (commit 28b9292) took about 30 minutes a macro
   run as well, so the run time does not come from the tail.
 
-The tail of the product is therefore still W 2 um and L 0.5 um, and the slow-warm row stays in
-signoff/pending. What remains is a tail that keeps the slow process at -40 C away from the
+The tail of the product is therefore still W 2 um and L 0.5 um, and after these three
+attempts the slow-warm row stays in signoff/pending with its figures until the rest of the
+specification is built. What remains is a tail that keeps the slow process at -40 C away from the
 junction-balanced VG with mismatch, for example a slightly wider device or a code 2 a unit
 higher for the new tail, checked with the butterfly's 30 samples at ss_cold.
