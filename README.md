@@ -123,13 +123,15 @@ corner), read_zero_margin, hold_gmin and the four window rows.
 
 ## 3 Run times
 
-The clean-clone CI run of 26 December 2026 at commit 1d85e7c took 38 minutes and 193
-CPU-minutes on 8 cores, over the 30 minutes and 150 CPU-minutes that the critail architecture
-aims at (ci_budget in signoff/pending). The hold benches were cut to fit their corner's own
-time constant: the butterfly's 30 samples at ss_cold from 88 to 6 CPU-minutes, hold_leakage
-at ss_cold from 17 to 1.3 minutes and the model bench there from 11 to 6. The macro bench is
-what is left: seven runs of 12 to 18 minutes, 109 CPU-minutes in all. CI now takes its job
-count from the machine's cores and memory (six on this machine).
+The clean-clone CI run of 27 December 2026 at commit 62ba70e took 63 minutes and 310
+CPU-minutes on 8 cores with six jobs, over the 30 minutes and 150 CPU-minutes that the critail
+architecture aims at (ci_budget in signoff/pending). The hold benches were cut to fit their
+corner's own time constant: the butterfly's 30 samples at ss_cold from 88 to 6 CPU-minutes,
+hold_leakage at ss_cold from 17 to 1.3 minutes and the model bench there from 11 to 6
+(measured on 26 December 2026). The macro bench is what is left: seven runs of 18 to 21
+minutes, 134 CPU-minutes in all, about half of it in the writes and half in the restarts,
+whose held nodes are clamped instead of fixed by `.ic`. CI takes its job count from the
+machine's cores and memory (six on this machine).
 doc/runtimes.rst gives each bench's time.
 
 ## 4 Use
