@@ -53,6 +53,14 @@ minutes; this machine's speed varies from day to day, so the minutes of differen
 compare only roughly. The window rows' macro runs started 28 minutes in, after the runs of
 the locked rows, and ended the spec part.
 
+The clean-clone CI run of 27 December 2026 at commit 68a55a2 (the same circuits and benches
+as 62ba70e, on a faster day of the machine) took 27 minutes and 132 CPU-minutes, within the
+aim on both counts: the spec part 22 minutes, the faults 5. Its benches' minutes, summed as
+above: macro 61.1 (seven runs of 8.0 to 9.3 minutes), butterfly 18.7, model 8.7 (4.2 at
+ss_cold), trim_flow 9.7, hold_leakage 4.1, column_read 3.2 and power 1.9. The two runs of the
+same design differ by a factor of 2.3, so the aim holds only on the machine's faster days and
+the item stays in signoff/pending.
+
 Memory bounds the jobs as well. Every ngspice run of the whole macro or of the array holds
 about 2.6 GB, and at most six may run at once. The macro bench, hold_leakage, column_read and
 power each hold one such run at a time, and the macro bench runs its two chains one after the
