@@ -2,19 +2,13 @@
 # ============================================================================
 # column_read.py    read access of the critical column
 # ============================================================================
-"""Command bench: RWL rising 50% to sense output 50%, prints access_ns.
+"""Command bench: prints access_ns, the read-zero margin and VG of the reads.
 
-The whole macro runs, so the critical column sees its RWL driver, the phases
-of critail_ctrl and the other 15 columns on RWL and VG. Row 15 stores all
-ones, so every column discharges its RBL at once. The second of two reads is
-measured, because it follows a real precharge pulse. Column 15 is taken as
-the critical one, although the wordline wire is lumped. A third read, of row
-14, finds column 15 storing 0 while the other 15 columns discharge and raise
-VG, and its RBL must stay above the sense stage's trip point.
-
-Where the sign-off netlist holds the drawn column (its extraction, flat),
-that replaces netlist/critail_column.sp in all 16 columns, and their inner
-nets are read by their flat names.
+The deck is benches/column_read.sp; this script writes the cycles and the
+netlist that it includes, runs it, reads the sense stage's trip point from a
+DC sweep and counts the read errors. Where the sign-off netlist holds the
+drawn column (its extraction, flat), that replaces netlist/critail_column.sp
+in all 16 columns, and the cells' nets and column 15's are named flat.
 """
 import re
 import sys
@@ -25,9 +19,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import spice  # noqa: E402
-from measure.stimulus import Cycle, Schedule  # noqa: E402
+from measure.stimulus import PERIOD_NS, Cycle, Schedule  # noqa: E402
 import macro  # noqa: E402
 
+DECK = ROOT / "benches" / "column_read.sp"
+TRIP_DECK = ROOT / "benches" / "sense_trip.sp"
 ROW = 15
 ZERO_ROW = 14
 COLUMN = 15
@@ -48,22 +44,11 @@ def column_net(net, drawn):
 
 
 def trip_point(corner):
-    """RBL at which the skewed inverter's output crosses vdd/2, from a DC sweep.
-
-    The extraction adds only capacitance, so the schematic's DC trip point is
-    the drawn stage's too.
-    """
-    vdd = corner["vdd"]
-    text = "\n".join([
-        "* critail sense trip point", f".include {corner['header']}", f".include {SENSE}",
-        ".option num_threads=1",
-        f"vvdda vdda 0 {vdd}", f"vvdd vdd 0 {vdd}", "vrbl rbl 0 0",
-        f"vpchb pchb 0 {vdd}", "vle le 0 0", f"vleb leb 0 {vdd}",
-        "xsense rbl pchb le leb dout vdda vdd 0 critail_sense",
-        f".dc vrbl 0 {vdd} 1m",
-        f".meas dc trip when v(xsense.sense_out)={vdd / 2:.6g} fall=1",
-        ".end", ""])
-    values = spice.read_values(spice.run(text, "sense_trip", corner["dir"]))
+    """RBL at which the skewed inverter's output crosses vdd/2, from benches/sense_trip.sp."""
+    (corner["dir"] / "sense_netlist.spice").write_text("\n".join([
+        "* written by benches/column_read.py: the netlist of this run",
+        f".include {corner['header']}", f".include {SENSE}", ""]))
+    values = spice.read_values(spice.run_deck(TRIP_DECK, corner["dir"]))
     return spice.require(values, ["trip"])[0]
 
 
@@ -82,30 +67,12 @@ def main():
     zero = schedule.time_ns
     schedule.cycle(Cycle("read", ZERO_ROW))
     schedule.cycle(Cycle("idle"))
-    fall = second + 10
-    zero_fall = zero + 10
-    rbl = column_net("rbl", drawn)
-    out = column_net("sense_out", drawn)
-    probes = [f"v(xdut.rwl{ROW})", f"v(xdut.rwl{ZERO_ROW})", f"v({out})", f"v({rbl})",
-              f"v(xdut.xarr.vg{ROW})", f"v(xdut.xarr.vg{ZERO_ROW})"]
-    # the waveform stays in the run folder for the datasheet's read plot
-    wave = probes + [f"v(dout{COLUMN})"]
-    text = macro.deck(corner, "column_read", schedule, stored, hold=False, probes=probes,
-                      control=["set wr_vecnames", "set wr_singlescale",
-                               f"wrdata column_read_wave.txt {' '.join(wave)}"])
-    if drawn:
-        text = re.sub(r"^\.include \S*critail_column\.sp\n", "", text, flags=re.MULTILINE)
-        text = re.sub(r"(xdut\.xarr\.xcol\d+\.xbit\d+)\.(\w+)", r"\1_\2", text)
-    half = f"{vdd / 2:.4g}"
-    text = text.replace(".end\n", "\n".join([
-        f".meas tran access trig v(xdut.rwl{ROW}) val={half} td={fall - 1:.6g}n rise=1"
-        f" targ v({out}) val={half} td={fall - 1:.6g}n rise=1",
-        f".meas tran vg_max max v(xdut.xarr.vg{ROW}) from={fall:.6g}n to={fall + 10:.6g}n",
-        f".meas tran rbl_zero_min min v({rbl}) from={zero_fall:.6g}n to={zero_fall + 10:.6g}n",
-        f".meas tran vg_zero_max max v(xdut.xarr.vg{ZERO_ROW}) from={zero_fall:.6g}n "
-        f"to={zero_fall + 10:.6g}n",
-        ".end", ""]))
-    values = spice.read_values(spice.run(text, "column_read", corner["dir"]))
+    # the measured reads start where the clock falls, half a period into the cycle
+    times = {"second_fall": second + PERIOD_NS / 2, "zero_fall": zero + PERIOD_NS / 2}
+    aliases = [f"ecrit_rbl crit_rbl 0 {column_net('rbl', drawn)} 0 1",
+               f"ecrit_sense_out crit_sense_out 0 {column_net('sense_out', drawn)} 0 1"]
+    macro.write_plain_inputs(corner, schedule, stored, times, drawn, aliases)
+    values = spice.read_values(spice.run_deck(DECK, corner["dir"]))
     access, vg, rbl_min, vg_zero = spice.require(values, ["access", "vg_max", "rbl_zero_min",
                                                           "vg_zero_max"])
     errors = macro.read_errors(values, schedule, stored, vdd)

@@ -62,10 +62,6 @@ def source_lines(corner, code, at):
     return lines
 
 
-def with_measures(text, measures):
-    return text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
-
-
 def settle(corner, code, pattern, name, supplied, gmin=holdarray.GMIN, control=(), sources=False):
     """Settled leakage per bit (A), lost cells, VG drift (V), values and log.
 
@@ -80,10 +76,10 @@ def settle(corner, code, pattern, name, supplied, gmin=holdarray.GMIN, control=(
             measures.append(f".meas tran {label}{row} find v(xarr.vg{row}) at={at:g}")
     measures += source_lines(corner, code, end) if sources else []
     text = holdarray.deck(corner, pattern, code=code, end_s=end, gmin=gmin,
-                          saves=["v(pins)"] if sources else (),
+                          saves=["v(pins)"] if sources else (), measures=measures,
                           control=supply.print_lines(supplied) + list(control),
                           max_step_s=MAX_STEP_S * scale)
-    log = spice.run(with_measures(text, measures), name, corner["dir"])
+    log = spice.run(text, name, corner["dir"])
     values = spice.read_values(log)
     lost = round(spice.require(values, ["lost"])[0])
     drift = max(abs(a - b) for a, b in zip(

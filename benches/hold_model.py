@@ -142,8 +142,8 @@ def settle(corner, code, pattern, levels, supplied, tighter=None):
     gmin = gmin / 10 if tighter == "gmin" else gmin
     reltol = RELTOL / 10 if tighter == "reltol" else None
     text = holdarray.deck(corner, pattern, code=code, end_s=SETTLE_S, gmin=gmin, rows=[ROW],
-                          upper_levels=levels, control=control, abstol=abstol, reltol=reltol)
-    text = text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
+                          upper_levels=levels, measures=measures, control=control,
+                          abstol=abstol, reltol=reltol)
     suffix = f"_tenth_{tighter}" if tighter else ""
     log = spice.run(text, f"model_row_code{code}{suffix}", corner["dir"])
     values = spice.read_values(log)

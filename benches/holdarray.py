@@ -116,14 +116,16 @@ def row_cut(row, folder):
 
 
 def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, saves=(),
-         control=(), rows=range(ROWS), upper_levels=None, abstol=1e-18, reltol=None,
-         max_step_s=MAX_STEP_S):
+         measures=(), control=(), rows=range(ROWS), upper_levels=None, abstol=1e-18,
+         reltol=None, max_step_s=MAX_STEP_S):
     """Transient of the array in hold to END_S seconds.
 
     HS comes from the generator at CODE, or from the bench as a PWL of
     (seconds, fraction of vdd) HS_POINTS. The node `lost` counts the cells
     of ROWS that no longer hold PATTERN. UPPER_LEVELS replaces the array's
     netlists, for a row cut. RELTOL, when given, replaces ngspice's own.
+    MEASURES are lines that follow the analysis, measures and the sources
+    that they read.
     """
     if (code is None) == (hs_points is None):
         raise ValueError("HS needs exactly one of a code and a bench waveform")
@@ -173,6 +175,7 @@ def deck(corner, pattern, code=None, hs_points=None, end_s=100.0, gmin=GMIN, sav
     vgs = " ".join(f"v(xarr.vg{row})" for row in rows)
     lines.append(f".save v(hs) i(vvdda) i(vvdd) v(lost) {vgs} " + " ".join(saves))
     lines.append(f".tran 1n {end_s:g} 0 {max_step_s:g} uic")
+    lines += list(measures)
     if control:
         # without quit, batch mode runs the analysis again after the block
         lines += [".control", "run"] + list(control) + ["quit", ".endc"]

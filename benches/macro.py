@@ -73,7 +73,7 @@ def run_names(choice):
 
 
 # ---------------------------------------------------------------- deck
-def seed_lines(stored, power_up):
+def seed_lines(stored, power_up, flat=False):
     """Start from the state STORED holds, one word a row.
 
     Each cell's high node is seeded through 1 mS to vdda and the seed is
@@ -82,7 +82,8 @@ def seed_lines(stored, power_up):
     all 512 storage nodes was tried instead: it costs ngspice about a second
     per Newton iteration, and in hold it converged to the metastable solution
     unless VG was guessed within a few hundred mV. With POWER_UP the supplies
-    ramp up first and the seed lasts until they are up.
+    ramp up first and the seed lasts until they are up. FLAT names the cells
+    as in a drawn column.
     """
     if power_up:
         lines = [f"vseed seed 0 pwl(0 1 {SEED_END_NS - 2:g}n 1 {SEED_END_NS:g}n 0)"]
@@ -91,7 +92,7 @@ def seed_lines(stored, power_up):
     for row in range(ROWS):
         for column in range(stimulus.WIDTH):
             node = "qb" if (stored[row] >> column) & 1 else "q"
-            name = stimulus.cell_node(row, column, node)
+            name = stimulus.cell_node(row, column, node, flat=flat)
             lines.append(f"bseed{row}_{column} {name} 0 i=1e-3*v(seed)*(v({name})-v(vdda))")
     return lines
 
@@ -140,6 +141,46 @@ def state_measures(prefix, at_ns, nodes=("q", "qb")):
     return lines
 
 
+def netlist_lines(corner, drawn=False):
+    """Includes of the corner's header, the sign-off's netlist and the upper levels.
+
+    With DRAWN the sign-off's netlist holds the drawn column, which takes
+    the place of netlist/critail_column.sp.
+    """
+    lines = [f".include {corner['header']}", f".include {corner['netlist']}"]
+    return lines + [f".include {ROOT / path}" for path in UPPER_LEVELS
+                    if not (drawn and path.endswith("critail_column.sp"))]
+
+
+def strobe_lines(schedule):
+    """DOUT of every read at its strobe, measured as r{index}_b{bit}."""
+    return [f".meas tran r{index}_b{bit} find v(dout{bit}) at={time_ns:.15g}n"
+            for index, (row, time_ns) in enumerate(schedule.reads)
+            for bit in range(stimulus.WIDTH)]
+
+
+def write_plain_inputs(corner, schedule, stored, times_ns, drawn=False, aliases=()):
+    """The files that a plain macro deck includes, written into the corner's folder.
+
+    netlist.spice holds the corner's header, the sign-off's netlist, the
+    upper levels and ALIASES, lines that give inner nets names of the top
+    level. cycles.spice holds tstop and TIMES_NS (name to ns) as parameters,
+    the pins' sources at the corner's vdd, the seeds of the words STORED
+    holds and the strobes of DOUT.
+    """
+    folder = corner["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "netlist.spice").write_text("\n".join(
+        ["* written by its bench: the netlist of this run"] + netlist_lines(corner, drawn)
+        + list(aliases)) + "\n")
+    times = {"tstop": schedule.time_ns, **times_ns}
+    params = " ".join(f"{name}={value:.15g}n" for name, value in times.items())
+    (folder / "cycles.spice").write_text("\n".join(
+        ["* written by its bench: the cycles of this run", f".param {params}"]
+        + schedule.sources(corner["vdd"]) + seed_lines(stored, False, drawn)
+        + strobe_lines(schedule)) + "\n")
+
+
 def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(), measures=(),
          control=(), power_up=False, state=None, max_step_ns=None, bypass=False):
     """A transient of the whole macro over SCHEDULE.
@@ -152,8 +193,7 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
     turns on ngspice's device bypass.
     """
     vdd = corner["vdd"]
-    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
-    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
+    lines = [f"* {title}"] + netlist_lines(corner)
     # KLU halves the time of a run of the whole macro
     if hold:
         # gear, because trapezoidal steps of a second ring in the supply current
@@ -191,9 +231,7 @@ def deck(corner, title, schedule, stored=None, hold=False, gmin=GMIN, probes=(),
         max_step_ns = SETTLE_MAX_STEP_NS if hold else RESTART_MAX_STEP_NS if state else MAX_STEP_NS
     start = " uic" if power_up else ""
     lines.append(f".tran {STEP_NS}n {stop:.15g}n 0 {max_step_ns:g}n{start}")
-    for index, (row, time_ns) in enumerate(schedule.reads):
-        for bit in range(stimulus.WIDTH):
-            lines.append(f".meas tran r{index}_b{bit} find v(dout{bit}) at={time_ns:.15g}n")
+    lines += strobe_lines(schedule)
     lines += state_measures("s", stop - 1)
     lines += list(measures)
     if control:

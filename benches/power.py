@@ -2,7 +2,11 @@
 # ============================================================================
 # power.py    supply power, alternating reads and writes
 # ============================================================================
-"""Command bench: prints supply_mw, the average power from vdda and vdd."""
+"""Command bench: prints supply_mw, the average power from vdda and vdd.
+
+The deck is benches/power.sp; this script writes the cycles and the netlist
+that it includes, runs it and counts the read errors.
+"""
 import sys
 from pathlib import Path
 
@@ -14,6 +18,7 @@ from measure import readback, spice  # noqa: E402
 from measure.stimulus import Cycle, Schedule  # noqa: E402
 import macro  # noqa: E402
 
+DECK = ROOT / "benches" / "power.sp"
 ROWS = 16
 PAIRS = 8
 
@@ -41,12 +46,8 @@ def main():
     last = schedule.time_ns
     schedule.cycle(Cycle("idle"))
 
-    text = macro.deck(corner, "power", schedule, start, hold=False)
-    text = text.replace(".end\n", "\n".join([
-        f".meas tran ivdda avg i(vvdda) from={first:.6g}n to={last:.6g}n",
-        f".meas tran ivdd avg i(vvdd) from={first:.6g}n to={last:.6g}n",
-        ".end", ""]))
-    values = spice.read_values(spice.run(text, "power", corner["dir"]))
+    macro.write_plain_inputs(corner, schedule, start, {"pairs_start": first, "pairs_end": last})
+    values = spice.read_values(spice.run_deck(DECK, corner["dir"]))
     measured = macro.reads_of(values, schedule)
     errors = readback.count_errors(expected, measured, corner["vdd"])
     supply_a, core_a = spice.require(values, ["ivdda", "ivdd"])

@@ -352,9 +352,11 @@ cold trim held hot. Its findings continue the numbering at 27.
      - Eight of the ten benches are Python that builds its deck from strings and then edits
        it, so a designer cannot open and run them.
      - moderate
-     - Not fixed yet: every bench becomes a plain deck with its changing parts as included
-       files.
-     - Not covered yet; listed in signoff/pending (plain_decks).
+     - Partly fixed: column_read and power are plain decks whose scripts write only the
+       netlist and the cycles as included files, and no bench edits a deck's text; the
+       macro, butterfly, hold-leakage and hold-model benches still build their decks.
+     - tests/test_macro.py checks the plain decks against the macro's pins and the times that
+       their scripts write; the rest is listed in signoff/pending (plain_decks).
    * - 35
      - The slow process kept code 2 and stayed nearly ungated when warm: leakage ratio 1.37
        to 2.48 at 25 and 105 C.

@@ -81,9 +81,27 @@ def run(deck_text, name, workdir, fallback_ok=False):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.sp").write_text(deck_text)
+    return run_in(name, workdir, fallback_ok)
+
+
+def run_deck(deck, workdir, fallback_ok=False):
+    """Copy the plain deck DECK into WORKDIR and run it there, as `run` does.
+
+    The deck includes the files that change between runs by their names in
+    WORKDIR, where its bench has written them.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = Path(deck)
+    (workdir / deck.name).write_text(deck.read_text())
+    return run_in(deck.stem, workdir, fallback_ok)
+
+
+def run_in(name, workdir, fallback_ok):
+    """Run NAME.sp of WORKDIR in batch mode there; the log, written to NAME.log."""
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
-    deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=workdir,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr

@@ -118,6 +118,10 @@ def dut_lines(instance="xdut"):
     return lines
 
 
-def cell_node(row, column, node, instance="xdut"):
-    """Hierarchical name of a cell's storage node Q or QB."""
-    return f"{instance}.xarr.xcol{column}.xbit{row}.{node}"
+def cell_node(row, column, node, instance="xdut", flat=False):
+    """Hierarchical name of a cell's storage node Q or QB.
+
+    FLAT names it as in a drawn column, whose extraction is one flat
+    subcircuit with the cells' nets named xbitROW_NODE.
+    """
+    return f"{instance}.xarr.xcol{column}.xbit{row}{'_' if flat else '.'}{node}"

@@ -129,3 +129,58 @@ def test_array_deck_keeps_its_default_step():
         f" 0 {holdarray.MAX_STEP_S:g} uic")
     assert tran_line(holdarray.deck(corner, pattern, code=2, end_s=3.0, max_step_s=0.15)) == \
         ".tran 1n 3 0 0.15 uic"
+
+
+# ---------------------------------------------------------------- plain decks
+PLAIN_DECKS = {"power.sp": {"pairs_start", "pairs_end"},
+               "column_read.sp": {"second_fall", "zero_fall"}}
+
+
+def deck_lines(name):
+    """The deck's lines with continuations joined and comments dropped."""
+    lines = []
+    for line in (ROOT / "benches" / name).read_text().splitlines()[1:]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(" ".join(line.split()))
+    return lines
+
+
+def test_plain_decks_hold_the_macro_as_the_other_benches_do():
+    from measure import stimulus
+    for name in PLAIN_DECKS:
+        lines = deck_lines(name)
+        for line in stimulus.dut_lines():
+            assert " ".join(line.split()) in lines, (name, line)
+
+
+def test_plain_decks_use_only_the_times_that_their_bench_writes():
+    import re
+    for name, times in PLAIN_DECKS.items():
+        text = "\n".join(deck_lines(name))
+        used = set(re.findall(r"[a-z_]+", " ".join(re.findall(r"\{([^}]*)\}", text))))
+        assert used <= times | {"tstop", "vdd", "n"}, (name, used)
+        assert {".include netlist.spice", ".include cycles.spice"} <= set(text.splitlines())
+
+
+def test_plain_inputs_of_a_drawn_column(tmp_path):
+    corner = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+              "dir": tmp_path / "run", "vdd": 1.8}
+    schedule = Schedule(hold=0, code=15)
+    schedule.cycle(Cycle("read", 3))
+    stored = [0xFFFF] * macro.ROWS
+    macro.write_plain_inputs(corner, schedule, stored, {"zero_fall": 10.0}, drawn=True,
+                             aliases=["ea a 0 b 0 1"])
+    netlist = (corner["dir"] / "netlist.spice").read_text().splitlines()
+    assert not any("critail_column.sp" in line for line in netlist)
+    assert any(line.endswith("critail_tail.sp") for line in netlist)
+    assert netlist[-1] == "ea a 0 b 0 1"
+    cycles = (corner["dir"] / "cycles.spice").read_text().splitlines()
+    assert cycles[1] == ".param tstop=20n zero_fall=10n"
+    assert any(line.startswith("bseed3_4 xdut.xarr.xcol4.xbit3_qb ") for line in cycles)
+    assert sum(line.startswith(".meas tran r0_b") for line in cycles) == 16
+    macro.write_plain_inputs(corner, schedule, stored, {}, drawn=False)
+    netlist = (corner["dir"] / "netlist.spice").read_text()
+    assert "critail_column.sp" in netlist
+    assert "xdut.xarr.xcol4.xbit3.qb" in (corner["dir"] / "cycles.spice").read_text()

@@ -152,7 +152,11 @@ make test
 ```
 
 `make netlists` builds the leaf netlists from the schematics and `make layout` the drawn
-cells with Magic. `make trim-codes` fits the hold model at every corner and runs the trim
+cells with Magic. The plain decks benches/column_read.sp and benches/power.sp include the
+two files that change between runs, netlist.spice and cycles.spice, which their scripts write
+into the run folder (`signoff sim signoff/critail.toml power --corner tt` leaves them in
+build/signoff/critail/spec/power/tt, where `SPICE_USERINIT_DIR=../../../spice ngspice -b
+power.sp` runs the deck again with the sign-off's ngspice settings). `make trim-codes` fits the hold model at every corner and runs the trim
 controller against each, which writes benches/trim_codes.csv; the model bench checks that
 table in CI. It also fits the model of every corner's process at -40, 0, 25, 50,
 75 and 105 C and runs the controller against those, which writes the window codes of
@@ -174,7 +178,7 @@ prints the pending list and fails on SIGNOFF FAIL.
 | model/ | hold model and its block runs |
 | rtl/ | start-up trim controller |
 | flow/ | OpenROAD flow settings and scripts of the trim controller |
-| benches/ | testbenches, the trim logic bench, benches/trim_codes.csv and its generator |
+| benches/ | testbenches: plain decks (.sp) and the scripts that write their changing parts or build the other decks; the trim logic bench, benches/trim_codes.csv and its generator |
 | measure/ | measurement code of the command benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the schematics, test cases and planted faults |
