@@ -59,7 +59,8 @@ aim on both counts: the spec part 22 minutes, the faults 5. Its benches' minutes
 above: macro 61.1 (seven runs of 8.0 to 9.3 minutes), butterfly 18.7, model 8.7 (4.2 at
 ss_cold), trim_flow 9.7, hold_leakage 4.1, column_read 3.2 and power 1.9. The two runs of the
 same design differ by a factor of 2.3, so the aim holds only on the machine's faster days and
-the item stays in signoff/pending.
+the item stays in signoff/pending. The next run, of commit cacdddc (documents only), took 24
+minutes and 123 CPU-minutes, with macro runs of 7.0 to 9.1 minutes and the trim flow 8.5.
 
 Memory bounds the jobs as well. Every ngspice run of the whole macro or of the array holds
 about 2.6 GB, and at most six may run at once. The macro bench, hold_leakage, column_read and
