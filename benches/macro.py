@@ -73,28 +73,41 @@ def run_names(choice):
 
 
 # ---------------------------------------------------------------- deck
+# Seeds and clamps pull a node towards its value through this conductance (S)
+# while their control is 1 and let go as it ramps to 0. In the right state
+# they carry next to nothing.
+PULL_S = 1e-3
+
+
+def pull_lines(name, pulls, end_ns, ramp_ns):
+    """The control source NAME and a pull for each (label, node, value) of PULLS.
+
+    Each pull is a current PULL_S times the node's distance from VALUE (volts
+    or an expression), times v(NAME), which falls from 1 to 0 over the
+    RAMP_NS before END_NS.
+    """
+    lines = [f"v{name} {name} 0 pwl(0 1 {end_ns - ramp_ns:g}n 1 {end_ns:g}n 0)"]
+    return lines + [f"b{name}{label} {node} 0 i={PULL_S:g}*v({name})*(v({node})-{value})"
+                    for label, node, value in pulls]
+
+
 def seed_lines(stored, power_up, flat=False):
     """Start from the state STORED holds, one word a row.
 
-    Each cell's high node is seeded through 1 mS to vdda and the seed is
-    ramped away before any pin moves. In the correct state the high node
-    already sits at vdda, so the seed carries almost nothing. A .nodeset on
-    all 512 storage nodes was tried instead: it costs ngspice about a second
-    per Newton iteration, and in hold it converged to the metastable solution
-    unless VG was guessed within a few hundred mV. With POWER_UP the supplies
-    ramp up first and the seed lasts until they are up. FLAT names the cells
-    as in a drawn column.
+    Each cell's high node is pulled to vdda and the seed is ramped away
+    before any pin moves. A .nodeset on all 512 storage nodes was tried
+    instead: it costs ngspice about a second per Newton iteration, and in
+    hold it converged to the metastable solution unless VG was guessed
+    within a few hundred mV. With POWER_UP the supplies ramp up first and the
+    seed lasts until they are up. FLAT names the cells as in a drawn column.
     """
-    if power_up:
-        lines = [f"vseed seed 0 pwl(0 1 {SEED_END_NS - 2:g}n 1 {SEED_END_NS:g}n 0)"]
-    else:
-        lines = ["vseed seed 0 pwl(0 1 1n 1 3n 0)"]
+    pulls = []
     for row in range(ROWS):
         for column in range(stimulus.WIDTH):
             node = "qb" if (stored[row] >> column) & 1 else "q"
-            name = stimulus.cell_node(row, column, node, flat=flat)
-            lines.append(f"bseed{row}_{column} {name} 0 i=1e-3*v(seed)*(v({name})-v(vdda))")
-    return lines
+            pulls.append((f"{row}_{column}", stimulus.cell_node(row, column, node, flat=flat),
+                          "v(vdda)"))
+    return pull_lines("seed", pulls, SEED_END_NS if power_up else 3.0, 2.0)
 
 
 def held_nodes():
@@ -106,28 +119,23 @@ def vg_node(row):
     return f"xdut.xarr.vg{row}"
 
 
-# A restart's held nodes are clamped through this conductance (S) until
-# CLAMP_END_NS. At the settled state the clamps carry next to nothing, so the
-# operating point puts each node within microvolts of its value.
-CLAMP_S = 1e-3
+# A restart's held nodes are clamped until CLAMP_END_NS. The clamps put each
+# node within microvolts of its value in the operating point.
 CLAMP_END_NS = 2.0
 
 
 def clamp_lines(state):
     """Clamps that hold every node of STATE (label to volts) during the operating point.
 
-    Each is a current 1 mS times the node's distance from its value, switched
-    off over the second nanosecond. `.ic` held the same nodes, but ngspice
-    clears a `.ic` node's matrix row by looking up every node of the circuit,
-    which made each Newton iteration of the operating point about a hundred
-    times slower.
+    Each is a pull towards the node's value, let go over the second
+    nanosecond. `.ic` held the same nodes, but ngspice clears a `.ic` node's
+    matrix row by looking up every node of the circuit, which made each
+    Newton iteration of the operating point about a hundred times slower.
     """
     names = dict(held_nodes())
-    lines = [f"vclamp clamp 0 pwl(0 1 {CLAMP_END_NS - 1:g}n 1 {CLAMP_END_NS:g}n 0)"]
-    for index, (label, volts) in enumerate(state.items()):
-        node = names[label]
-        lines.append(f"bclamp{index} {node} 0 i={CLAMP_S:g}*v(clamp)*(v({node})-{volts:.10g})")
-    return lines
+    pulls = [(index, names[label], f"{volts:.10g}")
+             for index, (label, volts) in enumerate(state.items())]
+    return pull_lines("clamp", pulls, CLAMP_END_NS, 1.0)
 
 
 def state_measures(prefix, at_ns, nodes=("q", "qb")):
