@@ -242,8 +242,10 @@ A trim also holds when the supply moves by 5% from its value at the trim. The fa
 trimmed cold at 1.98 V and held at 105 C and 1.881 V keeps 126.0 mV at mean minus 3 sigma
 (build/runs/window_snm_ff_lv5_26, 30 samples, mixed), and a trim at 1.62 V keeps its code when
 the supply rises. The full range is not covered: the fast process trimmed cold and held at
-105 C and 1.62 V leaves a nominal hold SNM of 99.4 mV with code 2 (build/runs/cross_ff_lv),
-under the 100 mV of the specification, and a higher code 2 would take fs_hot's leakage ratio
+105 C and 1.62 V leaves a nominal hold SNM of 99.75 mV with code 2 (schematic periphery,
+extracted bit cell, run build/signoff/cross_ff_lv of 27 December 2026), and 99.23 mV with the
+high passives of the crossing ff_hot_lv (build/signoff/cross_bf), under the 100 mV of the
+specification, and a higher code 2 would take fs_hot's leakage ratio
 under 3. This case stays listed in signoff/pending (crossing_trim_supply). The code that
 ff_hot trims itself at 1.98 V, code 3, keeps 124.5 mV at 1.62 V
 (build/runs/cross_ff_lv_code3). A part whose supply may fall by more than 5% after the trim

@@ -60,7 +60,10 @@ above: macro 61.1 (seven runs of 8.0 to 9.3 minutes), butterfly 18.7, model 8.7 
 ss_cold), trim_flow 9.7, hold_leakage 4.1, column_read 3.2 and power 1.9. The two runs of the
 same design differ by a factor of 2.3, so the aim holds only on the machine's faster days and
 the item stays in signoff/pending. The next run, of commit cacdddc (documents only), took 24
-minutes and 123 CPU-minutes, with macro runs of 7.0 to 9.1 minutes and the trim flow 8.5.
+minutes and 123 CPU-minutes, with macro runs of 7.0 to 9.1 minutes and the trim flow 8.5, and
+that of commit e7b322f (column_read and power as plain decks) 20 minutes and 102 CPU-minutes:
+macro 47.5 (runs of 6.1 to 7.5 minutes), butterfly 15.0, trim_flow 7.2, model 6.9,
+hold_leakage 3.3, column_read 2.1 and power 1.3.
 
 Memory bounds the jobs as well. Every ngspice run of the whole macro or of the array holds
 about 2.6 GB, and at most six may run at once. The macro bench, hold_leakage, column_read and

@@ -107,5 +107,6 @@ ff, 105 C, 1.881 V                  126.0          not run        build/runs/win
 
 The last two rows are ``signoff sim signoff/critail.toml butterfly`` with ``--at code=2`` and
 ``--at temp=75`` or ``--at vdd=1.881``. The fast process trimmed cold and held at 105 C and
-1.62 V, the full supply crossing, leaves 99.4 mV nominal with code 2 (build/runs/cross_ff_lv)
+1.62 V, the full supply crossing, leaves 99.75 mV nominal with code 2 (build/signoff/cross_ff_lv,
+27 December 2026)
 and stays listed in signoff/pending (crossing_trim_supply).

@@ -123,15 +123,15 @@ corner), read_zero_margin, hold_gmin and the four window rows.
 
 ## 3 Run times
 
-The clean-clone CI run of 27 December 2026 at commit 68a55a2 took 27 minutes and 132
+The clean-clone CI run of 27 December 2026 at commit e7b322f took 20 minutes and 102
 CPU-minutes on 8 cores with six jobs, within the 30 minutes and 150 CPU-minutes that the
-critail architecture aims at; a run of the same design earlier that day (commit 62ba70e), on a
-slower day of the machine, took 63 minutes and 310 CPU-minutes, so the aim is not held on every
-day (ci_budget in signoff/pending). The hold benches were cut to fit their
+critail architecture aims at; a run of the same circuits earlier that day (commit 62ba70e), on
+a slower day of the machine, took 63 minutes and 310 CPU-minutes, so the aim is not held on
+every day (ci_budget in signoff/pending). The hold benches were cut to fit their
 corner's own time constant: the butterfly's 30 samples at ss_cold from 88 to 6 CPU-minutes,
 hold_leakage at ss_cold from 17 to 1.3 minutes and the model bench there from 11 to 6
-(measured on 26 December 2026). The macro bench is what is left: seven runs of 8 to 9
-minutes in the faster run and 18 to 21 in the slower, 61 and 134 CPU-minutes in all, about half of it in the writes and half in the restarts,
+(measured on 26 December 2026). The macro bench is what is left: seven runs of 6 to 7.5
+minutes in the faster run and 18 to 21 in the slower, 48 and 134 CPU-minutes in all, about half of it in the writes and half in the restarts,
 whose held nodes are clamped instead of fixed by `.ic`. CI takes its job count from the
 machine's cores and memory (six on this machine).
 doc/runtimes.rst gives each bench's time.
