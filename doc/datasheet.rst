@@ -489,7 +489,7 @@ uncertainty of that figure. read_access and read_zero_margin are met on the extr
 with the periphery still from its schematics. Both stay in signoff/pending, with the supply
 crossing of section 4.3.
 
-The leakage ratio is under the 3 of the specification at the slow process from 25 C to 105 C:
+The leakage ratio is under the 3 of the specification at the slow process from 0 C to 105 C:
 with the code 2 that every trim of that process keeps, it is 1.92 at 25 C and 1.62 V, 1.37 at
 25 C and 1.98 V, 2.48 at 105 C and 1.62 V and 1.90 at 105 C and 1.98 V (hold_leakage, mixed,
 run build/runs/slow_warm_old; row leakage_ratio_slow_warm in signoff/pending). There the tail

@@ -94,7 +94,7 @@ The cost is gating: the leakage ratio falls to 4.96 at tt and 3.55 at fs_hot, un
 stretch of 5 and over the limit of 3. A trim holds over 5% either side of its own supply, but
 not over the full 1.98 to 1.62 V range (crossing_trim_supply in signoff/pending).
 
-The leakage ratio is under 3 at the slow process from 25 C to 105 C, with the code 2 that every
+The leakage ratio is under 3 at the slow process from 0 C to 105 C, with the code 2 that every
 trim of it keeps: 1.37 to 2.48 at 1.62 and 1.98 V (leakage_ratio_slow_warm in signoff/pending,
 run build/runs/slow_warm_old). The best of three recorded attempts, a tail of W 1.5 um and
 L 0.15 um with a pulsed read wordline, reached 3.31 at worst in single runs but is not in this
