@@ -64,6 +64,8 @@ minutes and 123 CPU-minutes, with macro runs of 7.0 to 9.1 minutes and the trim 
 that of commit e7b322f (column_read and power as plain decks) 20 minutes and 102 CPU-minutes:
 macro 47.5 (runs of 6.1 to 7.5 minutes), butterfly 15.0, trim_flow 7.2, model 6.9,
 hold_leakage 3.3, column_read 2.1 and power 1.3.
+The run of commit c14c8a5 (documents only), later that day, took 52 minutes and 256
+CPU-minutes, on a slower day again; its benches' minutes were not kept.
 
 Memory bounds the jobs as well. Every ngspice run of the whole macro or of the array holds
 about 2.6 GB, and at most six may run at once. The macro bench, hold_leakage, column_read and

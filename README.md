@@ -125,15 +125,16 @@ corner), read_zero_margin, hold_gmin and the four window rows.
 
 The clean-clone CI run of 27 December 2026 at commit e7b322f took 20 minutes and 102
 CPU-minutes on 8 cores with six jobs, within the 30 minutes and 150 CPU-minutes that the
-critail architecture aims at; a run of the same circuits earlier that day (commit 62ba70e), on
-a slower day of the machine, took 63 minutes and 310 CPU-minutes, so the aim is not held on
-every day (ci_budget in signoff/pending). The hold benches were cut to fit their
-corner's own time constant: the butterfly's 30 samples at ss_cold from 88 to 6 CPU-minutes,
-hold_leakage at ss_cold from 17 to 1.3 minutes and the model bench there from 11 to 6
-(measured on 26 December 2026). The macro bench is what is left: seven runs of 6 to 7.5
-minutes in the faster run and 18 to 21 in the slower, 48 and 134 CPU-minutes in all, about half of it in the writes and half in the restarts,
-whose held nodes are clamped instead of fixed by `.ic`. CI takes its job count from the
-machine's cores and memory (six on this machine).
+critail architecture aims at. Runs of the same circuits on slower days of the machine took
+63 minutes and 310 CPU-minutes (commit 62ba70e) and 52 minutes and 256 CPU-minutes (commit
+c14c8a5), so the aim is not held on every day (ci_budget in signoff/pending). The hold
+benches were cut to fit their corner's own time constant: the butterfly's 30 samples at
+ss_cold from 88 to 6 CPU-minutes, hold_leakage at ss_cold from 17 to 1.3 minutes and the
+model bench there from 11 to 6 (measured on 26 December 2026). The macro bench is what is
+left: seven runs of 6 to 7.5 minutes in the faster run and 18 to 21 in the slowest, 48 and
+134 CPU-minutes in all, about half of it in the writes and half in the restarts, whose held
+nodes are clamped instead of fixed by `.ic`. CI takes its job count from the machine's cores
+and memory (six on this machine).
 doc/runtimes.rst gives each bench's time.
 
 ## 4 Use
@@ -154,19 +155,22 @@ make test
 `make netlists` builds the leaf netlists from the schematics and `make layout` the drawn
 cells with Magic. The plain decks benches/column_read.sp and benches/power.sp include the
 two files that change between runs, netlist.spice and cycles.spice, which their scripts write
-into the run folder (`signoff sim signoff/critail.toml power --corner tt` leaves them in
-build/signoff/critail/spec/power/tt, where `SPICE_USERINIT_DIR=../../../spice ngspice -b
-power.sp` runs the deck again with the sign-off's ngspice settings). `make trim-codes` fits the hold model at every corner and runs the trim
-controller against each, which writes benches/trim_codes.csv; the model bench checks that
-table in CI. It also fits the model of every corner's process at -40, 0, 25, 50,
-75 and 105 C and runs the controller against those, which writes the window codes of
-benches/window_codes.csv that the window rows apply. Outside CI, `make window` remakes the trim window of doc/window.csv from the model, `make
-curves` the hold curves of doc/curves, `make crossings`
-the crossing runs of doc/crossings.rst, and `make plots` the datasheet's plots from the last
-sign-off run (it needs matplotlib). The trim logic needs Icarus Verilog and cocotb, its flow
-OpenROAD-flow-scripts in $FLOW_HOME with Yosys and OpenROAD. `bash .ci/run` is the CI job: it builds everything, runs
-the tests, runs `signoff run` on signoff/critail.toml and signoff/critail_column.toml whole,
-prints the pending list and fails on SIGNOFF FAIL.
+into the run folder. `signoff sim signoff/critail.toml power --corner tt` leaves them in
+build/signoff/critail/spec/power/tt, where
+`SPICE_USERINIT_DIR=../../../spice ngspice -b power.sp` runs the deck again with the
+sign-off's ngspice settings.
+
+`make trim-codes` fits the hold model at every corner and runs the trim controller against
+each, which writes benches/trim_codes.csv; the model bench checks that table in CI. It also
+fits the model of every corner's process at -40, 0, 25, 50, 75 and 105 C and runs the
+controller against those, which writes the window codes of benches/window_codes.csv that the
+window rows apply. Outside CI, `make window` remakes the trim window of doc/window.csv from
+the model, `make curves` the hold curves of doc/curves, `make crossings` the crossing runs of
+doc/crossings.rst, and `make plots` the datasheet's plots from the last sign-off run (it
+needs matplotlib). The trim logic needs Icarus Verilog and cocotb, its flow
+OpenROAD-flow-scripts in $FLOW_HOME with Yosys and OpenROAD. `bash .ci/run` is the CI job:
+it builds everything, runs the tests, runs `signoff run` on signoff/critail.toml and
+signoff/critail_column.toml whole, prints the pending list and fails on SIGNOFF FAIL.
 
 ## 5 Layout of the repository
 
